@@ -1,0 +1,56 @@
+SHELL := /bin/bash
+export PDK ?= ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+CONFIG := signoff/lilcap.toml
+BENCH ?= function
+CORNER ?= tt
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+SYMBOLS := $(wildcard xschem/*.sym)
+NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+RTL := $(wildcard rtl/*.sv)
+
+XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x \
+	--tcl 'set undo_type memory; set top_is_subckt 1' \
+	--rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+.PHONY: all netlist logic main sim check test clean
+
+all: netlist logic
+
+netlist: $(NETLISTS)
+
+# xschem can exit 0 with symbols missing, so the netlist is read back
+build/netlist/%.spice: xschem/%.sch $(SYMBOLS) $(SCHEMATICS)
+	@mkdir -p build/netlist $(HOME)/.xschem
+	rm -f $@
+	$(XSCHEM) -o build/netlist $<
+	@if grep -q "IS MISSING" $@; then grep "IS MISSING" $@; rm -f $@; exit 1; fi
+	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+logic: build/lilcap_trim_cosim.vvp
+
+build/lilcap_trim_cosim.vvp: $(RTL)
+	@mkdir -p build
+	iverilog -g2012 -o $@ -s lilcap_trim_cosim $(RTL)
+
+main: all
+	python3 scripts/main_job.py
+
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# every configuration, whole; the pending list and the own tests run whatever the verdict
+check: all
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	python3 -m unittest discover -s tests -t . -v || status=1; \
+	exit $$status
+
+test: check
+
+clean:
+	rm -rf build

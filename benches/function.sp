@@ -1,0 +1,28 @@
+lilcap function: trim at a rest difference of +300 fF, then 0, +80 and -80 fF
+.include lib/environment.spice
+.include lib/supplies.spice
+.include lib/fixture.spice
+.include lib/code_loop.spice
+
+* TRIM from sample 1, DONE at the start of sample 10, steps from sample 11; 20 samples of 20 us
+vrest rest 0 300
+vdc dc 0 pwl(0 0 279.8u 0 279.9u 80 339.8u 80 339.9u -80)
+vtrim trims 0 pwl(0 0 19.8u 0 19.802u {vddd} 219.8u {vddd} 219.802u 0)
+rtrim trims trim 1k
+* reset pulsed low, since a level that starts low gives the logic no edge
+vrstn rstns 0 pwl(0 {vddd} 0.5u {vddd} 0.502u 0 1.5u 0 1.502u {vddd})
+rrstn rstns rst_n 1k
+
+.control
+save v(outp) v(outn) v(ph4) v(vddd) v(rest) v(dc) v(trim) v(done) v(xdut.vcm) v(code_in0) v(code_in1) v(code_in2)
++ v(code_in3) v(code_in4) v(code_in5) v(code_in6) v(code_in7) v(code_in8) v(code_out0) v(code_out1) v(code_out2)
++ v(code_out3) v(code_out4) v(code_out5) v(code_out6) v(code_out7) v(code_out8)
+tran 10n 400u
+set wr_singlescale
+set wr_vecnames
+wrdata samples.txt v(outp) v(outn) v(ph4) v(vddd) v(rest) v(dc) v(trim) v(done) v(xdut.vcm) v(code_in0) v(code_in1)
++ v(code_in2) v(code_in3) v(code_in4) v(code_in5) v(code_in6) v(code_in7) v(code_in8) v(code_out0) v(code_out1)
++ v(code_out2) v(code_out3) v(code_out4) v(code_out5) v(code_out6) v(code_out7) v(code_out8)
+rusage
+.endc
+.end

@@ -1,0 +1,74 @@
+* supplies, references, clocks, sensor, load and trim logic around lilcap_afe
+* a deck that includes this drives vdd, vddd, vexcs, ibs, rest and dc (fF), trim, rst_n and code_in0 .. code_in8
+
+.include $ROOT/spice/lilcap_afe.spice
+
+* references
+rvexc vexcs vexc 100
+cibias ibias 0 1p
+
+* four phases at the logic level, 4.6 us high in each 5 us slot, PH1 high at the start
+vph1 ph1s 0 pulse({vddd} 0 4.6u 2n 2n 15.396u 20u)
+vph2 ph2s 0 pulse(0 {vddd} 5u 2n 2n 4.598u 20u)
+vph3 ph3s 0 pulse(0 {vddd} 10u 2n 2n 4.598u 20u)
+vph4 ph4s 0 pulse(0 {vddd} 15u 2n 2n 4.598u 20u)
+rph1 ph1s ph1 1k
+rph2 ph2s ph2 1k
+rph3 ph3s ph3 1k
+rph4 ph4s ph4 1k
+
+* sensor: C+ = 1 pF + rest/2 + dC, C- = 1 pF - rest/2 - dC, 3 pF of pad parasitic each, 4 pF on the common electrode
+* the change rides on 100 fF driven at v(exc) (rest/2 + dC)/100 fF, which moves the same charge at each EXC edge;
+* a behavioural C = f(v(rest), v(dc)) made the transient operating point fail
+csp exc inp 1p
+csn exc inn 1p
+bsp excp 0 v=v(exc)*(v(rest)*0.5+v(dc))/100
+bsn excn 0 v=-v(exc)*(v(rest)*0.5+v(dc))/100
+csvp excp inp 100f
+csvn excn inn 100f
+cpadp inp 0 3p
+cpadn inn 0 3p
+cexc exc 0 4p
+
+* filter input: 2 pF per side, sampled in phase 4 and emptied in phase 2
+vfdrv fdrv 0 3.1
+vfcm fcm 0 {vdd/2}
+vfs4 fs4s 0 pulse(0 3.1 15u 2n 2n 4.598u 20u)
+vfs4b fs4bs 0 pulse(3.1 0 15u 2n 2n 4.598u 20u)
+vfs2 fs2s 0 pulse(0 3.1 5u 2n 2n 4.598u 20u)
+vfs2b fs2bs 0 pulse(3.1 0 5u 2n 2n 4.598u 20u)
+rfs4 fs4s fs4 1k
+rfs4b fs4bs fs4b 1k
+rfs2 fs2s fs2 1k
+rfs2b fs2bs fs2b 1k
+xfsp outp filtp fs4 fs4b fdrv 0 lilcap_tgate
+xfsn outn filtn fs4 fs4b fdrv 0 lilcap_tgate
+xfrp filtp fcm fs2 fs2b fdrv 0 lilcap_tgate
+xfrn filtn fcm fs2 fs2b fdrv 0 lilcap_tgate
+xcfp filtp 0 cap_cmim w=36.5u l=36.5u
+xcfn filtn 0 cap_cmim w=36.5u l=36.5u
+
+* trim logic through d_cosim, its code driven onto the macro by kit buffers; vectors go MSB first
+aadc [ph1 rst_n trim comp code_in8 code_in7 code_in6 code_in5 code_in4 code_in3 code_in2 code_in1 code_in0]
++ [d_ph1 d_rst_n d_trim d_comp d_ci8 d_ci7 d_ci6 d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0] logic_in
+* one threshold, since a bridge gives x between two and 0-x-1 clocks the logic twice
+.model logic_in adc_bridge(in_low={vddd/2} in_high={vddd/2})
+alogic [d_ph1 d_rst_n d_trim d_comp d_ci8 d_ci7 d_ci6 d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0]
++ [d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_co8 d_co7 d_co6 d_co5 d_co4 d_co3 d_co2 d_co1 d_co0 d_done] trim_logic
+.model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/lilcap_trim_cosim.vvp"]
+adac [d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_co8 d_co7 d_co6 d_co5 d_co4 d_co3 d_co2 d_co1 d_co0 d_done]
++ [cl8 cl7 cl6 cl5 cl4 cl3 cl2 cl1 cl0 code_out8 code_out7 code_out6 code_out5 code_out4 code_out3 code_out2 code_out1
++ code_out0 done] logic_out
+.model logic_out dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)
+xbuf0 code0 cl0 vddd 0 sg13g2_buf_1
+xbuf1 code1 cl1 vddd 0 sg13g2_buf_1
+xbuf2 code2 cl2 vddd 0 sg13g2_buf_1
+xbuf3 code3 cl3 vddd 0 sg13g2_buf_1
+xbuf4 code4 cl4 vddd 0 sg13g2_buf_1
+xbuf5 code5 cl5 vddd 0 sg13g2_buf_1
+xbuf6 code6 cl6 vddd 0 sg13g2_buf_1
+xbuf7 code7 cl7 vddd 0 sg13g2_buf_1
+xbuf8 code8 cl8 vddd 0 sg13g2_buf_1
+
+xdut vdd 0 vddd ibias vexc exc inp inn outp outn ph1 ph2 ph3 ph4 trim
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 comp lilcap_afe

@@ -1,0 +1,137 @@
+lilcap stability: loop gains of the shared amplifier in phase 4 and in reset, its common-mode loop, by double injection
+.include lib/supplies.spice
+
+* the cells of lilcap_core, wired as there, with each loop opened for injection
+* differential loop: at the amplifier inputs; common-mode loop: at the CMFB node
+xbias vdd 0 ibias vbp vbpc vbnc vbn vcm lilcap_bias
+xrail vdd 0 vexc vbn vdrv lilcap_drive_rail
+rvexc vexcs vexc 100
+cibias ibias 0 1p
+
+xota vdd 0 otan otap outp outn cmfbo vbp vbpc vbnc vbn lilcap_ota
+xcmfb vdd 0 outp outn vcm vbn cmfbi p1 p1b p2 p2b p3 p3b p4 p4b lilcap_cmfb
+xcaps sp sn outp outn ap an vcm lilcap_caps
+xwsp sp 0 cparasitic c=15f
+xwsn sn 0 cparasitic c=15f
+xwop outp 0 cparasitic c=20f
+xwon outn 0 cparasitic c=20f
+xwap ap 0 cparasitic c=15f
+xwan an 0 cparasitic c=15f
+xwfp outp sp cparasitic c=2f
+xwfn outn sn cparasitic c=2f
+
+* switches around the core, and the sensor side
+xsinp inp sp sin sinb vdrv 0 lilcap_tgate
+xsinn inn sn sin sinb vdrv 0 lilcap_tgate
+xrst1p sp outp p1 p1b vdrv 0 lilcap_tgate
+xrst3p sp outp p3 p3b vdrv 0 lilcap_tgate
+xrst1n sn outn p1 p1b vdrv 0 lilcap_tgate
+xrst3n sn outn p3 p3b vdrv 0 lilcap_tgate
+xcgop ap outp p2 p2b vdrv 0 lilcap_tgate
+xcgon an outn p2 p2b vdrv 0 lilcap_tgate
+xcgip ap sp p4 p4b vdrv 0 lilcap_tgate
+xcgin an sn p4 p4b vdrv 0 lilcap_tgate
+csp exc inp 1p
+csn exc inn 1p
+cpadp inp 0 3p
+cpadn inn 0 3p
+vexcl exc 0 0
+xtrimp inp exc exc 0 vdrv 0 0 0 0 0 0 0 0 vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv 0 lilcap_trim_array
+xtrimn inn exc exc 0 vdrv 0 0 0 0 0 0 0 0 vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv 0 lilcap_trim_array
+xcomp vdrv 0 vddd outp outn 0 0 comp lilcap_comparator
+
+* filter input in phase 4
+xfsp outp filtp p4 p4b vdrv 0 lilcap_tgate
+xfsn outn filtn p4 p4b vdrv 0 lilcap_tgate
+xcfp filtp 0 cap_cmim w=36.5u l=36.5u
+xcfn filtn 0 cap_cmim w=36.5u l=36.5u
+
+* switch levels of phase 4; the reset run alters them to phase 3
+vp1 p1 0 0
+vp1b p1b 0 3.1
+vp2 p2 0 0
+vp2b p2b 0 3.1
+vp3 p3 0 0
+vp3b p3b 0 3.1
+vp4 p4 0 3.1
+vp4b p4b 0 0
+vsin sin 0 0
+vsinb sinb 0 3.1
+
+* DC-point fixture
+lfixp sp outp 1g
+lfixn sn outn 1g
+bfixcm fixcm 0 v=(v(outp)+v(outn))/2 - v(vcm) + v(vbn)
+lfixcm fixcm cmfbi 1g
+
+* injection: differential at the inputs, common mode at the CMFB node
+vinjp otap sp dc 0 ac 0
+vinjn otan sn dc 0 ac 0
+iinjp 0 otap dc 0 ac 0
+iinjn 0 otan dc 0 ac 0
+vinjc cmfbo cmfbi dc 0 ac 0
+iinjc 0 cmfbo dc 0 ac 0
+
+.control
+save all
+op
+let cm_error_mv = abs((v(outp)+v(outn))/2 - v(vcm))*1e3
+print cm_error_mv
+
+* differential, phase 4
+alter @vinjp[acmag] = 0.5
+alter @vinjn[acmag] = -0.5
+ac dec 40 100 1g
+let tv = -(v(sp)-v(sn))/(v(otap)-v(otan))
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @iinjp[acmag] = 0.5
+alter @iinjn[acmag] = -0.5
+ac dec 40 100 1g
+let ti = (i(vinjp)-i(vinjn))/(1 - (i(vinjp)-i(vinjn)))
+let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+meas ac ugf_hz when vdb(loop)=0
+meas ac loop_phase find vp(loop) when vdb(loop)=0
+let phase_margin_deg = 180 + loop_phase*180/pi
+let dc_loop_db = vdb(loop)[0]
+print phase_margin_deg dc_loop_db
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
+
+* common mode, phase 4
+alter @vinjc[acmag] = 1
+ac dec 40 100 1g
+let tvc = -v(cmfbi)/v(cmfbo)
+alter @vinjc[acmag] = 0
+alter @iinjc[acmag] = 1
+ac dec 40 100 1g
+let tic = i(vinjc)/(1 - i(vinjc))
+let cmloop = (ac3.tvc*tic - 1)/(ac3.tvc + tic + 2)
+meas ac cm_ugf_hz when vdb(cmloop)=0
+meas ac cm_loop_phase find vp(cmloop) when vdb(cmloop)=0
+let cm_phase_margin_deg = 180 + cm_loop_phase*180/pi
+print cm_phase_margin_deg
+alter @iinjc[acmag] = 0
+
+* differential, phase 3 reset: unity gain with the pads off, the lightest load
+alter vp4 dc = 0
+alter vp4b dc = 3.1
+alter vp3 dc = 3.1
+alter vp3b dc = 0
+alter @vinjp[acmag] = 0.5
+alter @vinjn[acmag] = -0.5
+ac dec 40 100 1g
+let tvr = -(v(sp)-v(sn))/(v(otap)-v(otan))
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @iinjp[acmag] = 0.5
+alter @iinjn[acmag] = -0.5
+ac dec 40 100 1g
+let tir = (i(vinjp)-i(vinjn))/(1 - (i(vinjp)-i(vinjn)))
+let rloop = (ac5.tvr*tir - 1)/(ac5.tvr + tir + 2)
+meas ac reset_ugf_hz when vdb(rloop)=0
+meas ac reset_loop_phase find vp(rloop) when vdb(rloop)=0
+let reset_phase_margin_deg = 180 + reset_loop_phase*180/pi
+print reset_phase_margin_deg
+.endc
+.end

@@ -1,0 +1,250 @@
+"""Figures of the whole-circuit benches, from the samples that a deck writes with wrdata.
+
+Run as a signoff post step: python3 scripts/measure.py BENCH [FILE], with the file in $SIGNOFF_DIR by default.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+GAIN_MV_PER_FF = 16.0
+MEASURE_DELAY = 4.5e-6
+SETTLE_SAMPLES = 1
+AVERAGED_SAMPLES = 2
+CM_TOLERANCE_MV = 50.0
+OUTPUT_TOLERANCE_MV = 32.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no samples")
+    names = [name.lower() for name in lines[0]]
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows do not match the header {names}")
+    if np.any(np.diff(rows[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return dict(zip(names, rows.T))
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column {name}; there are {', '.join(table)}")
+    return table[name]
+
+
+def rising_edges(time, signal):
+    """Times at which the signal crosses half of its swing upwards."""
+    low, high = np.min(signal), np.max(signal)
+    if high - low < 0.1:
+        raise MeasureError("the clock never switches")
+    above = signal > (low + high) / 2
+    found = []
+    for index in np.nonzero(~above[:-1] & above[1:])[0]:
+        t0, t1, v0, v1 = time[index], time[index + 1], signal[index], signal[index + 1]
+        found.append(t0 + (t1 - t0) * ((low + high) / 2 - v0) / (v1 - v0))
+    return np.array(found)
+
+
+def samples(table, delay=MEASURE_DELAY):
+    """One record a phase 4, taken delay after its rise: every column at that time, by name."""
+    time = column(table, "time")
+    for name in ("v(outp)", "v(outn)", "v(vddd)", "v(xdut.vcm)"):
+        column(table, name)
+    instants = [edge + delay for edge in rising_edges(time, column(table, "v(ph4)")) if edge + delay <= time[-1]]
+    if not instants:
+        raise MeasureError("no phase 4 ends inside the run")
+    found = []
+    for index, instant in enumerate(instants):
+        record = {name: float(np.interp(instant, time, values)) for name, values in table.items()}
+        record["index"] = index
+        record["out_mv"] = (record["v(outp)"] - record["v(outn)"]) * 1e3
+        found.append(record)
+    return found
+
+
+def logic(record, name):
+    """A logic-level node as 0 or 1, against half of the logic supply."""
+    return int(record[name] > record["v(vddd)"] / 2)
+
+
+def groups(records, key):
+    """(condition, records averaged) for each run of records with one condition: the first settles."""
+    found, start = [], 0
+    for index in range(1, len(records) + 1):
+        if index == len(records) or key(records[index]) != key(records[start]):
+            run = records[start:index]
+            if len(run) >= SETTLE_SAMPLES + AVERAGED_SAMPLES:
+                found.append((key(records[start]), run[SETTLE_SAMPLES:SETTLE_SAMPLES + AVERAGED_SAMPLES]))
+            start = index
+    return found
+
+
+def mean_output(run):
+    return float(np.mean([record["out_mv"] for record in run]))
+
+
+def condition(record):
+    return round(record["v(rest)"]), round(record["v(dc)"]), code_in(record), logic(record, "v(trim)")
+
+
+def code_in(record):
+    return sum(logic(record, f"v(code_in{bit})") << bit for bit in range(9) if f"v(code_in{bit})" in record)
+
+
+def code_out(record):
+    return sum(logic(record, f"v(code_out{bit})") << bit for bit in range(9))
+
+
+def signed_code(code):
+    """Trim in units of 5 fF of C+ - C-: positive when the INP array is driven in antiphase."""
+    magnitude = code & 0xFF
+    return -magnitude if code & 0x100 else magnitude
+
+
+def gain(records):
+    """mV/fF for each rest difference, from the +80 and -80 fF steps, in order of appearance."""
+    steps = {}
+    for (rest, dc, _, _), run in groups(records, condition):
+        steps.setdefault(rest, {})[dc] = mean_output(run)
+    found = []
+    for rest, by_step in steps.items():
+        if 80 in by_step and -80 in by_step:
+            found.append((rest, (by_step[80] - by_step[-80]) / 160.0))
+    if not found:
+        raise MeasureError("no rest difference has settled +80 and -80 fF steps")
+    return found
+
+
+def nonlinearity(records):
+    """Largest deviation from the least-squares line, in % of the fitted span."""
+    points = sorted((dc, mean_output(run)) for (rest, dc, _, _), run in groups(records, condition) if rest == 0)
+    if len(points) < 3:
+        raise MeasureError(f"only {len(points)} settled points at rest 0")
+    steps, outputs = np.array(points).T
+    slope, intercept = np.polyfit(steps, outputs, 1)
+    fitted = slope * steps + intercept
+    span = abs(fitted[-1] - fitted[0])
+    if span == 0:
+        raise MeasureError("the fitted line is flat")
+    return float(np.max(np.abs(outputs - fitted)) / span * 100), len(points)
+
+
+def done_index(records):
+    for record in records:
+        if logic(record, "v(done)"):
+            return record["index"]
+    raise MeasureError("DONE never rose")
+
+
+def offsets(records):
+    """Offset before trim (code 0, TRIM low) and the two samples after DONE, in fF at the nominal gain."""
+    before = [run for (rest, dc, code, trim), run in groups(records, condition) if code == 0 and not trim and dc == 0]
+    first = done_index(records)
+    after = [record for record in records if record["index"] >= first][:AVERAGED_SAMPLES]
+    if not before:
+        raise MeasureError("no settled sample at code 0 before the trim")
+    if len(after) < AVERAGED_SAMPLES:
+        raise MeasureError("the run ends too soon after DONE")
+    return mean_output(before[0]) / GAIN_MV_PER_FF, [record["out_mv"] / GAIN_MV_PER_FF for record in after], after
+
+
+def step_errors(records):
+    """After DONE, the deviation of each settled step from 16 mV/fF, in fF."""
+    first = done_index(records)
+    later = [record for record in records if record["index"] > first]
+    found = [(dc, mean_output(run) / GAIN_MV_PER_FF - dc) for (rest, dc, _, _), run in groups(later, condition)]
+    if not found:
+        raise MeasureError("no settled step after DONE")
+    return found
+
+
+def settle_time(records, time_zero=0.0):
+    """Time of the first phase-4 sample from which every later one lies within tolerance of the last."""
+    last = records[-1]
+    vcm = [record["v(xdut.vcm)"] for record in records]
+    inside = [abs(record["out_mv"] - last["out_mv"]) <= OUTPUT_TOLERANCE_MV
+              and abs((record["v(outp)"] + record["v(outn)"]) / 2 - level) * 1e3 <= CM_TOLERANCE_MV
+              for record, level in zip(records, vcm)]
+    if not inside[-1] or len(records) < 3 or not inside[-2]:
+        raise MeasureError("the output is still moving at the end of the run")
+    first = len(inside) - 1
+    while first > 0 and inside[first - 1]:
+        first -= 1
+    return (records[first]["time"] - time_zero) * 1e6
+
+
+def cm_error_mv(record):
+    return abs((record["v(outp)"] + record["v(outn)"]) / 2 - record["v(xdut.vcm)"]) * 1e3
+
+
+def report(bench, records):
+    """The lines 'name = value' that signoff reads."""
+    lines = []
+    if bench != "powerup":
+        lines.append(f"cm_error_mv = {cm_error_mv(records[0]):.4g}")
+    if bench == "gain":
+        for rest, value in gain(records):
+            lines.append(f"gain_mv_per_ff = {value:.6g}")
+            lines.append(f"gain_rest_ff = {rest}")
+    elif bench == "linearity":
+        value, count = nonlinearity(records)
+        lines += [f"nonlinearity_pct_fso = {value:.5g}", f"linearity_points = {count}"]
+    elif bench == "trim":
+        before, after, used = offsets(records)
+        code = code_out(used[0])
+        lines += [f"offset_before_ff = {before:.5g}",
+                  f"offset_after_ff = {max(abs(value) for value in after):.5g}",
+                  *(f"offset_after_signed_ff = {value:.5g}" for value in after),
+                  f"trim_code = {code}", f"trim_code_signed = {signed_code(code)}",
+                  f"done_sample = {used[0]['index']}"]
+    elif bench == "function":
+        errors = step_errors(records)
+        lines.append(f"error_ff = {max(abs(error) for _, error in errors):.5g}")
+        lines += [f"error_at_{'m' if dc < 0 else ''}{abs(dc)}_ff = {error:.5g}" for dc, error in errors]
+        lines.append(f"trim_code = {code_out(records[done_index(records)])}")
+    elif bench == "powerup":
+        lines.append(f"settle_us = {settle_time(records):.5g}")
+        lines.append(f"cm_error_mv = {cm_error_mv(records[-1]):.4g}")
+    else:
+        raise MeasureError(f"no figures are defined for bench {bench}")
+    return lines
+
+
+def main(arguments):
+    if not arguments or len(arguments) > 2:
+        print("usage: measure.py BENCH [FILE]", file=sys.stderr)
+        return 2
+    bench = arguments[0]
+    path = Path(arguments[1]) if len(arguments) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "samples.txt"
+    try:
+        records = samples(read_table(path))
+        lines = report(bench, records)
+    except (MeasureError, KeyError) as error:
+        print(f"error: measure {bench}: {error}")
+        return 1
+    print("\n".join(lines))
+    with open(path.with_name("figures.txt"), "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+        for record in records:
+            stream.write(f"sample {record['index']} t_us={record['time'] * 1e6:.2f} out_mv={record['out_mv']:.3f}"
+                         f" dc={record['v(dc)']:.1f} rest={record['v(rest)']:.1f}\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
