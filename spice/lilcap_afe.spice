@@ -62,8 +62,9 @@ xlsc6 VDDD VDRV VSS CODE6B1 CODE6N B6 B6B lilcap_level_shifter
 xlsc7 VDDD VDRV VSS CODE7B1 CODE7N B7 B7B lilcap_level_shifter
 xlsc8 VDDD VDRV VSS CODE8B1 CODE8N B8 B8B lilcap_level_shifter
 
-* excitation
+* excitation; 5 pF holds the reference of the driver and of the drive rail through each EXC edge
 xexc VEXC EXC EXCB E EB VDRV VSS lilcap_exc_driver
+xcvexc VEXC VSS cap_cmim w=57.5u l=57.5u
 
 * sensor inputs
 xsinp INP SP SIN SINB VDRV VSS lilcap_tgate

@@ -17,8 +17,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=0.5u w=4u ng=2 m=1 model=sg13_
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VEXC}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=exc_up_n}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=EXC}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VEXC}
-T {settles 6.7 pF to 1 mV in 150 ns; n-well on VEXC against body effect} 60 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDRV}
+T {settles 6.7 pF to 1 mV in 150 ns; n-well on VDRV, since on VEXC the transient stalled at the VEXC node} 60 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 240 0 0 {name=M2 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=l5 lab=EXC}
 C {lab_pin.sym} -20 240 0 0 {name=l6 lab=exc_down}
@@ -109,7 +109,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=M15 l=0.5u w=4u ng=2 m=1 model=sg
 C {lab_pin.sym} 20 570 0 1 {name=l57 lab=VEXC}
 C {lab_pin.sym} -20 600 0 0 {name=l58 lab=excb_up_n}
 C {lab_pin.sym} 20 630 0 1 {name=l59 lab=EXCB}
-C {lab_pin.sym} 20 600 0 1 {name=l60 lab=VEXC}
+C {lab_pin.sym} 20 600 0 1 {name=l60 lab=VDRV}
 T {matches M1; 3.3 pF here settles faster} 60 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 840 0 0 {name=M16 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 810 0 1 {name=l61 lab=EXCB}

@@ -56,25 +56,25 @@ C {lab_pin.sym} 420 480 0 1 {name=l24 lab=VSS}
 T {matches M5} 460 470 0 0 0.2 0.2 {}
 
 T {output buffers} 900 -100 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=M7 l=1.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=M7 l=0.6u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l25 lab=VDRV}
 C {lab_pin.sym} 880 0 0 0 {name=l26 lab=latch_n}
 C {lab_pin.sym} 920 30 0 1 {name=l27 lab=OUT}
 C {lab_pin.sym} 920 0 0 1 {name=l28 lab=VDRV}
-T {about 10 ns edges into 100 fF} 960 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 240 0 0 {name=M8 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {short L: a long weak device let its own gate edge pull OUT 0.7 V outside the rails} 960 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 240 0 0 {name=M8 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 210 0 1 {name=l29 lab=OUT}
 C {lab_pin.sym} 880 240 0 0 {name=l30 lab=latch_n}
 C {lab_pin.sym} 920 270 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 920 240 0 1 {name=l32 lab=VSS}
-T {falling edge matched to M7} 960 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 0 0 0 {name=M9 l=1.5u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {holds OUT low while M7 turns on} 960 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 0 0 0 {name=M9 l=0.6u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l33 lab=VDRV}
 C {lab_pin.sym} 1280 0 0 0 {name=l34 lab=latch_p}
 C {lab_pin.sym} 1320 30 0 1 {name=l35 lab=OUTB}
 C {lab_pin.sym} 1320 0 0 1 {name=l36 lab=VDRV}
 T {matches M7} 1360 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 240 0 0 {name=M10 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 240 0 0 {name=M10 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 210 0 1 {name=l37 lab=OUTB}
 C {lab_pin.sym} 1280 240 0 0 {name=l38 lab=latch_p}
 C {lab_pin.sym} 1320 270 0 1 {name=l39 lab=VSS}

@@ -1,8 +1,15 @@
-* DC-point fixture: shorts for the operating point, open at every measured time and frequency
-* 1 GH across each Cf
-lfixp xdut.sp outp 1g
-lfixn xdut.sn outn 1g
-* the charge that the refresh gives Cc, held on the common mode only: one inductor per side would
-* also pin the differential output, and its current would then flow on through the transient
+* DC-point fixture of the transient benches: ideal switches, closed for the operating point and open from 2 ns,
+* so that a run starts settled. 1 GH inductors in their place stopped ngspice with 'timestep too small'.
+vfixon fixon 0 pwl(0 1 1n 1 2n 0)
+.model fixture_switch sw(vt=0.5 vh=0 ron=1 roff=1e15)
+
+* CMFB node: the charge that the refresh gives Cc, on the common mode alone, since a source on each side would
+* pin the differential output as well
 bfixcm fixcm 0 v=(v(outp)+v(outn))/2 - v(xdut.vcm) + v(xdut.vbn)
-lfixcm fixcm xdut.xcore.cmfb 1g
+sfixcm fixcm xdut.xcore.cmfb fixon 0 fixture_switch
+
+* Cg plate A and the filter inputs hold about VCM when phase 1 starts
+sfixap xdut.ap xdut.vcm fixon 0 fixture_switch
+sfixan xdut.an xdut.vcm fixon 0 fixture_switch
+sfixfp filtp fcm fixon 0 fixture_switch
+sfixfn filtn fcm fixon 0 fixture_switch
