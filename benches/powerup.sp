@@ -2,6 +2,9 @@ lilcap powerup: supplies, bias and VEXC ramp from 0 in 10 us, no DC-point fixtur
 .include lib/environment.spice
 .include lib/code_zero.spice
 
+* the run stalled at 5.8 us of the ramp (a latch flipping on a 1.45 V drive rail) with reltol 1e-3
+.option reltol=1e-4
+
 * supplies and references ramp together
 vvdd vdd 0 pwl(0 0 10u {vdd})
 vvddd vddd 0 pwl(0 0 10u {vddd})

@@ -64,6 +64,12 @@ lfixn sn outn 1g
 bfixcm fixcm 0 v=(v(outp)+v(outn))/2 - v(vcm) + v(vbn)
 lfixcm fixcm cmfbi 1g
 
+* a small differential charge step into the summing nodes, for the overshoot cross-check
+vstep stepp 0 pwl(0 0 2u 0 2.001u 10m)
+estep stepn 0 stepp 0 -1
+cstepp stepp sp 10f
+cstepn stepn sn 10f
+
 * injection: differential at the inputs, common mode at the CMFB node
 vinjp otap sp dc 0 ac 0
 vinjn otan sn dc 0 ac 0
@@ -133,5 +139,66 @@ meas ac reset_ugf_hz when vdb(rloop)=0
 meas ac reset_loop_phase find vp(rloop) when vdb(rloop)=0
 let reset_phase_margin_deg = 180 + reset_loop_phase*180/pi
 print reset_phase_margin_deg
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
+
+* common mode, phase 3
+alter @vinjc[acmag] = 1
+ac dec 40 100 1g
+let tvc3 = -v(cmfbi)/v(cmfbo)
+alter @vinjc[acmag] = 0
+alter @iinjc[acmag] = 1
+ac dec 40 100 1g
+let tic3 = i(vinjc)/(1 - i(vinjc))
+let cmloop3 = (ac7.tvc3*tic3 - 1)/(ac7.tvc3 + tic3 + 2)
+meas ac cm3_ugf_hz when vdb(cmloop3)=0
+meas ac cm3_loop_phase find vp(cmloop3) when vdb(cmloop3)=0
+let cm_phase_margin_deg = 180 + cm3_loop_phase*180/pi
+print cm_phase_margin_deg
+alter @iinjc[acmag] = 0
+
+* drive rail: its amplifier sees VEXC less the divided VDRV, so the loop gain is G/(1 - G) of VEXC to the divider
+alter @vvexc[acmag] = 1
+ac dec 40 100 1g
+let gdr = v(xrail.feedback)/v(vexc)
+let drloop = gdr/(1 - gdr)
+let drive_loop_db = vdb(drloop)[0]
+print drive_loop_db
+if drive_loop_db gt 0
+  meas ac drive_ugf_hz when vdb(drloop)=0
+  meas ac drive_loop_phase find vp(drloop) when vdb(drloop)=0
+  let drive_phase_margin_deg = 180 + drive_loop_phase*180/pi
+  print drive_phase_margin_deg
+else
+  echo "drive rail in dropout: its loop gain stays below 0 dB, so it has no crossover and no phase margin"
+end
+alter @vvexc[acmag] = 0
+
+* phase 4 again, for the step: overshoot against the margin of a second-order loop
+alter vp3 dc = 0
+alter vp3b dc = 3.1
+alter vp4 dc = 3.1
+alter vp4b dc = 0
+tran 1n 4u
+let vd = v(outp) - v(outn)
+meas tran v_before find vd at=1.99u
+meas tran v_final find vd at=3.9u
+meas tran v_peak max vd from=2u to=3.9u
+meas tran v_low min vd from=2u to=3.9u
+let swing = v_final - v_before
+* the first spike is the step fed through Cf, against the direction of the response, and is not overshoot
+if swing lt 0
+  let step_overshoot_pct = 100*(v_final - v_low)/abs(swing)
+else
+  let step_overshoot_pct = 100*(v_peak - v_final)/abs(swing)
+end
+print step_overshoot_pct
+if step_overshoot_pct gt 0.1
+  let zeta = -ln(step_overshoot_pct/100)/sqrt(pi*pi + ln(step_overshoot_pct/100)^2)
+  let step_margin_deg = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
+  print step_margin_deg
+else
+  echo "step: no overshoot above 0.1%, which a second-order loop shows only with more than 76 degrees of margin"
+end
 .endc
 .end

@@ -143,7 +143,7 @@ C {lab_pin.sym} 1620 600 0 1 {name=l84 lab=VSS}
 T {1u: matches M19} 1660 660 0 0 0.2 0.2 {}
 T {sr latch} 2000 480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 600 0 0 {name=M22 l=0.6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 570 0 1 {name=l85 lab=VDRV}
+C {lab_pin.sym} 2020 570 0 1 {name=l85 lab=S0}
 C {lab_pin.sym} 1980 600 0 0 {name=l86 lab=ONB}
 C {lab_pin.sym} 2020 630 0 1 {name=l87 lab=S1}
 C {lab_pin.sym} 2020 600 0 1 {name=l88 lab=VDRV}
@@ -203,3 +203,28 @@ C {lab_pin.sym} 2380 900 0 0 {name=l122 lab=QB}
 C {lab_pin.sym} 2420 930 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 2420 900 0 1 {name=l124 lab=VSS}
 T {1u: full 3.1 V gate drive} 2460 960 0 0 0.2 0.2 {}
+T {latch cleared while EN is low, so it never rests at its midpoint, where it draws 30 uA from VDRV} 0 1080 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=M32 l=0.6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l201 lab=VDRV}
+C {lab_pin.sym} -20 1200 0 0 {name=l202 lab=ENB}
+C {lab_pin.sym} 20 1230 0 1 {name=l203 lab=S0}
+C {lab_pin.sym} 20 1200 0 1 {name=l204 lab=VDRV}
+T {third input of the q nor, in series, as M22} 60 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=M33 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 1 {name=l205 lab=Q}
+C {lab_pin.sym} 380 1200 0 0 {name=l206 lab=ENB}
+C {lab_pin.sym} 420 1230 0 1 {name=l207 lab=VSS}
+C {lab_pin.sym} 420 1200 0 1 {name=l208 lab=VSS}
+T {third input of the q nor, as M24} 460 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1200 0 0 {name=M34 l=0.6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1170 0 1 {name=l209 lab=VDRV}
+C {lab_pin.sym} 780 1200 0 0 {name=l210 lab=EN}
+C {lab_pin.sym} 820 1230 0 1 {name=l211 lab=ENB}
+C {lab_pin.sym} 820 1200 0 1 {name=l212 lab=VDRV}
+T {en inverter, minimum} 860 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=M35 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 1 {name=l213 lab=ENB}
+C {lab_pin.sym} 1180 1200 0 0 {name=l214 lab=EN}
+C {lab_pin.sym} 1220 1230 0 1 {name=l215 lab=VSS}
+C {lab_pin.sym} 1220 1200 0 1 {name=l216 lab=VSS}
+T {en inverter, minimum} 1260 1260 0 0 0.2 0.2 {}

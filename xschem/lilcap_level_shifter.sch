@@ -42,13 +42,13 @@ C {lab_pin.sym} 420 240 0 1 {name=l16 lab=VSS}
 T {matches M3} 460 230 0 0 0.2 0.2 {}
 
 T {keepers: the low side stays driven while both inputs are low} 0 380 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=M5 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=M5 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l17 lab=latch_n}
 C {lab_pin.sym} -20 480 0 0 {name=l18 lab=latch_p}
 C {lab_pin.sym} 20 510 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 480 0 1 {name=l20 lab=VSS}
-T {L 2u: holds against leakage, barely slows the rising side} 60 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 480 0 0 {name=M6 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {L 0.6u: a long keeper coupled the falling side 0.4 V below VSS} 60 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 480 0 0 {name=M6 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 450 0 1 {name=l21 lab=latch_p}
 C {lab_pin.sym} 380 480 0 0 {name=l22 lab=latch_n}
 C {lab_pin.sym} 420 510 0 1 {name=l23 lab=VSS}

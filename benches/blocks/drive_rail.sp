@@ -6,8 +6,12 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vexcsrc excsrc 0 2.0 ac 1
 rexc excsrc vexc 100
-ibn 0 vbn 5u
-xbn vbn vbn vss vss sg13_hv_nmos w=4u l=2u ng=1 m=1
+
+* vbn from the bias cell, on its own supply so that idd is the rail's alone
+vbiassup biassup 0 {vdd}
+ibias biassup ibias 10u
+cibias ibias vss 1p
+xbias biassup vss ibias vbp vbpc vbnc vbn vcm lilcap_bias
 
 * 20 pC a sample averages 1 uA; one edge with five shifter flips and the excitation driver is about 2.5 pC
 xdut vdd vss vexc vbn vdrv lilcap_drive_rail
@@ -22,13 +26,15 @@ xhigh vdd3v6 vss vexc vbn vdrv3v6 lilcap_drive_rail
 iload3v6 vdrv3v6 vss 1u
 
 .control
-save v(vdrv) v(vexc) v(xdut.feedback) v(vdrv3v0) v(vdrv3v6) i(vdd)
+save v(vdrv) v(vexc) v(vbn) v(xdut.feedback) v(vdrv3v0) v(vdrv3v6) i(vdd)
 op
 let vdrv_v = v(vdrv)
+let vbn_v = v(vbn)
+let feedback_offset_mv = (v(xdut.feedback) - v(vexc))*1000
 let idd_ua = -i(vdd)*1e6 - 1
 let dropout_3v0_mv = (3.0 - v(vdrv3v0))*1000
 let vdrv_3v6_v = v(vdrv3v6)
-print vdrv_v idd_ua dropout_3v0_mv vdrv_3v6_v
+print vdrv_v vbn_v feedback_offset_mv idd_ua dropout_3v0_mv vdrv_3v6_v
 
 * loop gain from the reference-to-feedback response G: the amplifier sees VEXC - feedback, so T = G/(1 - G)
 ac dec 50 10 1g
