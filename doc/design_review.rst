@@ -18,9 +18,11 @@ bench, figure or row that covers it. Rows marked open are on the pending list.
      - With no DC path at the summing nodes and the CMFB node, the operating point of every .ac, .dc and .noise
        bench rails the outputs, so margins and gain are taken with cascodes in triode.
      - serious
-     - Every bench but powerup carries a DC-point fixture: 1 GH across each Cf, and a 1 GH inductor that holds the
-       CMFB node at the output common mode less V(VCM) - V(VBN) (see F1).
-     - stability bench prints ``cm_error_mv`` of its operating point; benches/lib/fixture.spice
+     - Every bench but powerup and stress carries a DC-point fixture. The stability bench has 1 GH across each Cf
+       and a 1 GH inductor that holds the CMFB node at the output common mode less V(VCM) - V(VBN) (see F1). The
+       transients start in phase 1, where the reset switches stand for the Cf inductors, and hold CMFB, the Cg
+       plates and the filter inputs through switches that open 2 ns into the run.
+     - stability bench prints ``cm_error_mv`` of its operating point (0.35 mV at tt); benches/lib/fixture.spice
    * - R2
      - The SC CMFB removed only 0.2 of a common-mode error per transfer and started undefined, so at ss_cold the
        +80 fF sample put OUTP past its swing and the linearity bench clipped.
@@ -85,14 +87,15 @@ bench, figure or row that covers it. Rows marked open are on the pending list.
      - n-well tied to the common source.
      - ota block bench at ss_cold
    * - F1
-     - A fixture with one inductor across each Cc pins both outputs to the CMFB node, so the differential output is
-       pinned too. With any input offset, a DC current then flows in those inductors, and a 1 GH inductor keeps
-       that current through the transient: about 0.75 uA for 3 mV of offset, which ramps Cf by volts a sample.
-       It only shows under mismatch.
+     - Found while the benches were written, by reading, not simulated. A fixture with one inductor across each Cc
+       pins both outputs to the CMFB node, so the differential output is pinned too. With any input offset a DC
+       current then flows in those inductors, and a 1 GH inductor keeps it through the transient: about 0.75 uA
+       for 3 mV of offset, which ramps Cf by volts a sample. It would only show under mismatch.
      - serious
-     - One inductor from the CMFB node to a source at the output common mode less V(VCM) - V(VBN). It carries no
-       current at the operating point, fixes the common mode alone, and leaves the differential loop to Cf.
-     - benches/lib/fixture.spice; gain_mismatch and offset_trimmed_mismatch rows
+     - One element from the CMFB node to a source at the output common mode less V(VCM) - V(VBN). It carries no
+       current at the operating point, fixes the common mode alone, and leaves the differential loop to Cf. In
+       the transient benches that element is a switch open from 2 ns, since the inductors stalled ngspice there.
+     - benches/lib/fixture.spice, benches/stability.sp; gain_mismatch and offset_trimmed_mismatch rows
    * - S1
      - Once the core is drawn, the gain and linearity benches would still simulate the schematic core with its
        estimated wire loads, so 15 fF between an output and its summing node (3% of gain) would go unseen.

@@ -47,12 +47,28 @@ Measure thresholds from parameters
 Slow recovery of the drive rail
    With the feedback-side drain of the error amplifier on a VDD diode and a 4:1 mirror, the loop had 240 kHz of
    bandwidth and a 2.5 pC burst took 1.43 us to recover. The feedback-side drain now draws from VDRV, which also
-   biases the pass device: 500 kHz, 0.62 us, same supply current (drive_rail bench).
+   biases the pass device (drive_rail bench).
 
-Low loop gain of the drive rail
-   DC loop gain was 10 to 17 dB and VDRV 3.15 to 3.2 V, since the pass device was in triode at VDD = 3.3 V, pushed
-   there by the offset of the unbalanced pair. The divider was set to 1:2 and the pass and mirror widened: 25.9 dB
-   of loop gain, 30 mV of dropout at 3.0 V.
+Built-in offset of the drive rail
+   The pair's halves carry equal currents at balance, but a 6:1 mirror gave the pass device six times the VEXC
+   side's current while it only had to carry the feedback side's current, the divider and the load. The loop then
+   steered about 80% of the tail into the feedback side, an offset of 80 mV at tt and 100 mV at ff_hot that a 1:2
+   divider hid at tt, and little steering range was left. The mirror is now 2:1, near 1 + 2 (divider + load)/tail,
+   which balances the pair (offset under 2 mV, drive_rail bench with the real lilcap_bias); the divider is back to
+   1.1:2, and a wider pair (40u/1u) keeps the 500 kHz crossover. The rail now sources at most about 10 uA.
+
+Comparator latch at its midpoint
+   In the stability bench the comparator is not clocked, and the operating point left its SR latch at the unstable
+   midpoint (Q = QB = 0.94 V), where it draws about 30 uA from VDRV. With the old drive rail this cut off the
+   feedback side and the loop gain read -33 dB at ff_hot; with the new rail, whose limit is about 10 uA, VDRV fell
+   to 1.9 V at tt. The latch is now a three-input NOR that EN clears, so it rests at COMP = 0 whenever the
+   comparator is idle, and the drive rail regulates at tt and ff_hot (stability bench).
+
+Level shifter outputs outside the rails
+   The device_voltage row read 3.84 V at ff_hot. The output inverters (PMOS 0.6u/1.5u, NMOS 0.5u/4u) were so weak
+   that the edge of their own gate pulled the output up to 0.7 V below VSS before it rose. Short devices (1.5u/0.6u
+   and 1u/0.6u) hold the output while the other side turns on: 3.59 V. The keepers (0.5u/2u) then coupled the low
+   side of the latch 0.4 V below VSS when the other side fell; 0.5u/0.6u keepers remove it: 3.58 V (stress bench).
 
 No crossover in dropout
    At ss_cold (3.0 V) the rail is in dropout by design and its loop gain stays below 0 dB, so the bench found no
@@ -109,14 +125,20 @@ Inductors of the DC-point fixture in a transient
    ideal switches that are closed for the operating point and open 2 ns into the run. The stability bench keeps
    the inductors, since an .ac analysis has no time step.
 
-Per-side inductors of the plan's fixture
-   One inductor in series with V(VCM) - V(VBN) across each Cc pins both outputs to the CMFB node, and so pins the
-   differential output as well. Under any offset a DC current flows in those inductors, and a 1 GH inductor
-   carries it on through the transient (about 0.75 uA for 3 mV of offset, which ramps Cf by volts a sample). The
-   fixture holds CMFB at the output common mode less V(VCM) - V(VBN), one element for both sides.
-
 Cg plate A at 0 V in the first sample
    Plate A floats in phase 1, and the operating point left it near 0 V. At the first phase 2 the plates were
    switched to the outputs at 1.65 V, about 13 pC went into VCM, VCM jumped to 2.7 V and recovered in about 5 us,
    and the phase-2 refresh took the wrong VCM: the output common mode stayed 110 mV high for two samples. The
    fixture now holds plate A and the filter inputs at VCM for the operating point.
+
+Powerup stalled during the ramp
+   At reltol 1e-3 the powerup run stopped with 'timestep too small' 5.8 us into the ramp, as a latch flipped on a
+   1.45 V drive rail. The powerup deck sets reltol 1e-4, with which the ramp and the samples run.
+
+Device voltage above 3.3 V at ff_hot
+   Three attempts are recorded above (3.84, 3.59 and 3.58 V; 3.54 V with the later drive rail). What is left has
+   three causes. The search saturates the OTA outputs to 3.44 V at VDD = 3.6 V, so each output switch, off with its
+   gate at 0 V, or on with its PMOS gate at 0 V, has 3.44 V across its gate. The skewed inverters of the EXC driver
+   (NMOS 0.5u/2u) and the SR latch of the comparator ring up to 0.45 V outside the rails at their edges, the same
+   coupling that the level shifters had. The row stays pending. The outputs need a swing limit above the +-0.64 V
+   of full scale, or switches that take the full supply, and the EXC driver's sensing inverters need short devices.

@@ -30,18 +30,27 @@ and are marked pending here.
 
 | Row of the specification | Limit | Figure | Run |
 |---|---|---|---|
-| Gain, typical MIM | 15.52 to 16.48 mV/fF | 16.01 mV/fF at tt, at rest 0 and at rest +500 fF with code 100 | `signoff sim` gain, tt |
-| Main function, trim at +300 fF then 0, +-80 fF | at most 12.4 fF | 0.064 fF at tt (code 60) | `signoff sim` function, tt |
-| Residual offset after trim | at most 10 fF | 2.50 fF at tt, rest -500, 0, +500 fF (codes 355, 256, 99) | `signoff sim` trim, tt |
-| Offset before trim | reported | 0.0 fF at rest 0, tt | `signoff sim` trim, tt |
-| Supply current at 3.3 V | at most 160 uA | 105 uA | `signoff sim` current, tt |
-| OTA phase margin, phase 4 | at least 55 deg | 105.5 (tt), 102.9 (ss_cold), 109.4 (ff_hot) | `signoff sim` stability |
-| Reset phase margin | at least 45 deg | 75.4 (tt), 75.4 (ss_cold), 74.6 (ff_hot) | `signoff sim` stability |
-| Common-mode loop margin | at least 45 deg | 67.9 (tt), 67.2 (ss_cold), 68.7 (ff_hot) | `signoff sim` stability |
-| Drive rail loop margin | at least 45 deg | 86.1 (tt); pending at ss_cold and ff_hot | `signoff sim` stability |
-| Dynamic range, 400 Hz | at least 70 dB | pending: the model is not built | |
-| Model agreement | at most 1% | pending: the model is not built | |
-| OTA phase margin on the extracted layout | | pending: the core is not drawn | |
+| Gain, typical MIM | 15.52 to 16.48 mV/fF | 16.01 (tt), 16.01 (ss_cold_mim_typ), 16.00 (ff_hot_mim_typ); rest 0 and rest +500 fF with code 100 | gain |
+| Gain under mismatch, 8 samples | 15.52 to 16.48 mV/fF | 16.003 to 16.020 | gain, tt |
+| Nonlinearity, nine points over +-80 fF | at most 0.5 %FSO | 0.0007 (tt), 0.0013 (ss_cold), 0.0011 (ff_hot) | linearity |
+| Residual offset after trim, rest -500, 0, +500 fF | at most 10 fF | 2.50 (tt), 2.27 (ff_hot) | trim |
+| Residual offset under mismatch, 6 samples at +-500 fF | at most 10 fF | at most 2.70 | trim, tt |
+| Main function, trim at +300 fF, then 0, +-80 fF | at most 12.4 fF | 0.045 (tt), 0.087 (ss_cold_mim_typ), 2.49 (ff_hot_mim_typ) | function |
+| Supply current at 3.3 V | at most 160 uA | 105 uA | current, tt |
+| Settling after power-up | at most 200 us | 79.5 us (tt, ss_cold, ff_hot) | powerup |
+| OTA phase margin, phase 4 | at least 55 deg | 107.0 (tt), 102.9 (ss_cold), 109.3 (ff_hot) | stability |
+| OTA phase margin, reset | at least 45 deg | 75.4 (tt), 75.4 (ss_cold), 74.9 (ff_hot) | stability |
+| Common-mode loop margin | at least 45 deg | 67.9 (tt), 67.1 (ss_cold), 68.6 (ff_hot) | stability |
+| Drive rail loop margin | at least 45 deg | 83.6 (tt), 85.3 (ff_hot); pending at ss_cold, where the rail is in dropout | stability |
+| Largest voltage across an hv MOS (the project's own row) | at most 3.3 V | 3.54 V at ff_hot, pending | stress |
+| Trim logic in ngspice, two searches | no failed check | 0 failed | cosim, tt |
+| Dynamic range in 400 Hz | at least 70 dB | pending: the model is not built | |
+| Model against transistors | at most 1% | pending: the model is not built | |
+| Logic bench and flow | | pending: not built | |
+| Phase margin on the extracted layout, area | | pending: the core is not drawn | |
+
+The figures above come from `signoff sim` runs of one bench at one corner, made on the schematic before the last
+whole run.
 
 The table of every row at every corner, from the last whole run, is build/signoff/lilcap/spec/table.md after
 `make check`.
