@@ -115,4 +115,5 @@ bench, figure or row that covers it. Rows marked open are on the pending list.
      - minor
      - DONE clears at the first PH1 rise with TRIM low while CODE_OUT is held; a new search needs TRIM low across
        at least one PH1 rise.
-     - cosim block bench runs a second search; logic bench (not built, pending)
+     - the project's row search_in_ngspice (cosim bench: two searches, DONE low between them); the logic bench
+       around the model is not built yet (pending)
