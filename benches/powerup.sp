@@ -1,22 +1,14 @@
 lilcap powerup: supplies, bias and VEXC ramp from 0 in 10 us, no DC-point fixture; 12 samples of 20 us
 .include lib/environment.spice
+.include lib/ramp.spice
 .include lib/code_zero.spice
 
 * the run stalled at 5.8 us of the ramp (a latch flipping on a 1.45 V drive rail) with reltol 1e-3
 .option reltol=1e-4
 
-* supplies and references ramp together
-vvdd vdd 0 pwl(0 0 10u {vdd})
-vvddd vddd 0 pwl(0 0 10u {vddd})
-vvexc vexcs 0 pwl(0 0 10u 2.0)
-vibs ibs 0 pwl(0 0 10u {vdd})
-ibias ibs ibias pwl(0 0 10u 10u)
 vrest rest 0 0
 vdc dc 0 0
 vtrim trim 0 0
-* reset pulsed low, since a level that starts low gives the logic no edge
-vrstn rstns 0 pwl(0 0 11u 0 11.002u {vddd} 11.5u {vddd} 11.502u 0 12u 0 12.002u {vddd})
-rrstn rstns rst_n 1k
 
 .control
 save v(outp) v(outn) v(ph4) v(vddd) v(rest) v(dc) v(trim) v(done) v(xdut.vcm) v(xdut.vdrv) v(code_in0)

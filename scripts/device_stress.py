@@ -144,9 +144,9 @@ def worst(table, found):
     return best
 
 
-def deck_text(deck, header, netlist, found, stop_line, folder):
+def deck_text(body, header, netlist, found, stop_line, folder):
+    """The run deck: the kit header, the netlist, the expanded bench less its title, saves of the hv MOS nodes."""
     nodes = sorted({node for _, _, terminals in found for node in terminals if node != "0"})
-    body = expand(deck, ROOT)
     vvp = ROOT / "build" / "lilcap_trim_cosim.vvp"
     link = Path(folder) / "cosim.vvp"
     if link.is_symlink() or link.exists():
@@ -174,7 +174,7 @@ def main(arguments):
             raise StressError(f"{deck} has no '* stress: tran TSTEP TSTOP' line")
         found = devices(*parse(Path(netlist).read_text() + "\n" + text))
         run = Path(folder) / "stress.sp"
-        run.write_text(deck_text(deck, header, netlist, found, stop.groups(), folder))
+        run.write_text(deck_text(text, header, netlist, found, stop.groups(), folder))
         done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
         (Path(folder) / "stress.log").write_text(done.stdout + done.stderr)
         if done.returncode or "aborted" in done.stdout:
