@@ -107,10 +107,10 @@ Ports
 Characteristics
 ---------------
 
-Every figure below comes from the schematic, simulated in ngspice with the kit's models, in the bench and at the
-corner named; none comes from an extracted layout or from the model, which do not exist yet. Corners: tt (3.3 V,
-27 C), ss_cold (ss, 3.0 V, -40 C, MIM 1.1x), ff_hot (ff, 3.6 V, 85 C, MIM 0.9x), and the *_mim_typ corners, the same
-with typical MIM.
+Every figure below comes from the schematic, simulated in ngspice with the kit's models in the last whole run of
+``make check`` (.ci/run in a fresh clone), in the bench and at the corner named; none comes from an extracted layout
+or from the model, which do not exist yet. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, MIM 1.1x), ff_hot
+(ff, 3.6 V, 85 C, MIM 0.9x), and the ``*_mim_typ`` corners, the same with typical MIM.
 
 .. list-table::
    :header-rows: 1
@@ -125,11 +125,11 @@ with typical MIM.
      - gain, tt
    * - Nonlinearity, nine points over +-80 fF
      - at most 0.5 %FSO
-     - 0.0007 %FSO
+     - 0.0008 %FSO
      - linearity, tt
    * - Residual offset after trim, rest -500, 0, +500 fF
      - at most 10 fF
-     - 2.50 fF (codes 355, 256, 99)
+     - 2.50 fF (codes 355, 0, 100)
      - trim, tt
    * - Offset before trim, rest +-500 fF
      - reported
@@ -137,7 +137,7 @@ with typical MIM.
      - trim, tt
    * - Main function: trim at +300 fF, then 0, +-80 fF
      - at most 12.4 fF
-     - 0.064 fF (code 60)
+     - 0.045 fF (code 60)
      - function, tt
    * - Supply current at 3.3 V
      - at most 160 uA
@@ -145,7 +145,7 @@ with typical MIM.
      - current, tt
    * - Settling after power-up
      - at most 200 us
-     - 79.5 us
+     - 79.5 us (to one 20 us sample)
      - powerup, tt
    * - OTA phase margin, phase 4
      - at least 55 deg

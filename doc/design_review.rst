@@ -22,7 +22,8 @@ bench, figure or row that covers it. Rows marked open are on the pending list.
        and a 1 GH inductor that holds the CMFB node at the output common mode less V(VCM) - V(VBN) (see F1). The
        transients start in phase 1, where the reset switches stand for the Cf inductors, and hold CMFB, the Cg
        plates and the filter inputs through switches that open 2 ns into the run.
-     - stability bench prints ``cm_error_mv`` of its operating point (0.35 mV at tt); benches/lib/fixture.spice
+     - stability bench prints ``cm_error_mv`` of its operating point (0.35 mV at tt on the schematic, last whole
+       run of ``make check``); benches/lib/fixture.spice
    * - R2
      - The SC CMFB removed only 0.2 of a common-mode error per transfer and started undefined, so at ss_cold the
        +80 fF sample put OUTP past its swing and the linearity bench clipped.

@@ -32,8 +32,8 @@ and are marked pending here.
 |---|---|---|---|
 | Gain, typical MIM | 15.52 to 16.48 mV/fF | 16.01 (tt), 16.01 (ss_cold_mim_typ), 16.00 (ff_hot_mim_typ); rest 0 and rest +500 fF with code 100 | gain |
 | Gain under mismatch, 8 samples | 15.52 to 16.48 mV/fF | 16.003 to 16.020 | gain, tt |
-| Nonlinearity, nine points over +-80 fF | at most 0.5 %FSO | 0.0007 (tt), 0.0013 (ss_cold), 0.0011 (ff_hot) | linearity |
-| Residual offset after trim, rest -500, 0, +500 fF | at most 10 fF | 2.50 (tt), 2.27 (ff_hot) | trim |
+| Nonlinearity, nine points over +-80 fF | at most 0.5 %FSO | 0.0008 (tt), 0.0013 (ss_cold), 0.0011 (ff_hot) | linearity |
+| Residual offset after trim, rest -500, 0, +500 fF | at most 10 fF | 2.50 (tt), 0.14 (ss_cold), 2.27 (ff_hot) | trim |
 | Residual offset under mismatch, 6 samples at +-500 fF | at most 10 fF | at most 2.70 | trim, tt |
 | Main function, trim at +300 fF, then 0, +-80 fF | at most 12.4 fF | 0.045 (tt), 0.087 (ss_cold_mim_typ), 2.49 (ff_hot_mim_typ) | function |
 | Supply current at 3.3 V | at most 160 uA | 105 uA | current, tt |
@@ -49,8 +49,8 @@ and are marked pending here.
 | Logic bench and flow | | pending: not built | |
 | Phase margin on the extracted layout, area | | pending: the core is not drawn | |
 
-The figures above come from `signoff sim` runs of one bench at one corner, made on the schematic before the last
-whole run.
+The figures above come from the last whole run of `make check` (.ci/run in a fresh clone, every bench at every
+corner of its row), on the schematic.
 
 The table of every row at every corner, from the last whole run, is build/signoff/lilcap/spec/table.md after
 `make check`.
