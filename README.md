@@ -59,9 +59,10 @@ The table of every row at every corner, from the last whole run, is build/signof
 
 Two commands on a fresh machine with the tools below. The first runs the main job, the whole circuit at the typical
 corner: a trim by the logic at a rest difference of +300 fF, then 0, +80 and -80 fF, printed as a table (its bench,
-function at tt, took 1019 s inside the last whole CI run, with other benches on the other cores). The second runs the
-tests: it builds everything, runs `signoff run` on each configuration in signoff/, prints the pending list and runs
-the project's own tests; it is what CI runs (5025 s on 8 cores in the last whole run).
+function at tt, took 827 s and 1019 s inside the last two whole CI runs, with other benches on the other cores). The
+second runs the tests: it builds everything, runs `signoff run` on each configuration in signoff/, prints the
+pending list and runs the project's own tests; it is what CI runs (4984 s and 5025 s on 8 cores in the last two
+whole runs).
 
 ```
 make main
