@@ -1,5 +1,5 @@
 SHELL := /bin/bash
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/lilcap.toml
 BENCH ?= function

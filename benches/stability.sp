@@ -8,7 +8,7 @@ xrail vdd 0 vexc vbn vdrv lilcap_drive_rail
 rvexc vexcs vexc 100
 cibias ibias 0 1p
 
-xota vdd 0 otan otap outp outn cmfbo vbp vbpc vbnc vbn lilcap_ota
+xota vdd 0 otan otap outp outn cmfbo vbp vbpc vbnc vbn vdrv lilcap_ota
 xcmfb vdd 0 outp outn vcm vbn cmfbi p1 p1b p2 p2b p3 p3b p4 p4b lilcap_cmfb
 xcaps sp sn outp outn ap an vcm lilcap_caps
 xwsp sp 0 cparasitic c=15f
@@ -48,15 +48,15 @@ xcfn filtn 0 cap_cmim w=36.5u l=36.5u
 
 * switch levels of phase 4; the reset run alters them to phase 3
 vp1 p1 0 0
-vp1b p1b 0 3.1
+vp1b p1b 0 2.8
 vp2 p2 0 0
-vp2b p2b 0 3.1
+vp2b p2b 0 2.8
 vp3 p3 0 0
-vp3b p3b 0 3.1
-vp4 p4 0 3.1
+vp3b p3b 0 2.8
+vp4 p4 0 2.8
 vp4b p4b 0 0
 vsin sin 0 0
-vsinb sinb 0 3.1
+vsinb sinb 0 2.8
 
 * DC-point fixture
 lfixp sp outp 1g
@@ -121,8 +121,8 @@ alter @iinjc[acmag] = 0
 
 * differential, phase 3 reset: unity gain with the pads off, the lightest load
 alter vp4 dc = 0
-alter vp4b dc = 3.1
-alter vp3 dc = 3.1
+alter vp4b dc = 2.8
+alter vp3 dc = 2.8
 alter vp3b dc = 0
 alter @vinjp[acmag] = 0.5
 alter @vinjn[acmag] = -0.5
@@ -176,8 +176,8 @@ alter @vvexc[acmag] = 0
 
 * phase 4 again, for the step: overshoot against the margin of a second-order loop
 alter vp3 dc = 0
-alter vp3b dc = 3.1
-alter vp4 dc = 3.1
+alter vp3b dc = 2.8
+alter vp4 dc = 2.8
 alter vp4b dc = 0
 tran 1n 4u
 let vd = v(outp) - v(outn)

@@ -44,12 +44,12 @@ C {lab_pin.sym} 20 470 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 440 0 1 {name=l20 lab=VSS}
 T {copy of the VBN reference: 5 uA tail} 60 430 0 0 0.2 0.2 {}
 
-T {divider 1.1:2, 2.6 MOhm} 1100 -100 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1100 0 0 0 {name=R1 w=0.5u l=155u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {divider 0.4:1, 2.35 MOhm} 1100 -100 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1100 0 0 0 {name=R1 w=0.5u l=112u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 -30 0 1 {name=l21 lab=VDRV}
 C {lab_pin.sym} 1100 30 0 1 {name=l22 lab=upper}
-T {upper unit, 1.1x the lower ones for 3.1 V; 1.2 uA in all} 1140 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1100 150 0 0 {name=R2 w=0.5u l=155u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {upper unit, 0.8x the lower ones for 2.8 V (1.4 x VEXC); 1.2 uA in all} 1140 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1100 150 0 0 {name=R2 w=0.5u l=112u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 120 0 1 {name=l23 lab=upper}
 C {lab_pin.sym} 1100 180 0 1 {name=l24 lab=feedback}
 T {upper unit} 1140 140 0 0 0.2 0.2 {}

@@ -15,7 +15,8 @@ C {ipin.sym} -600 -240 0 0 {name=p8 lab=VBP}
 C {ipin.sym} -600 -210 0 0 {name=p9 lab=VBPC}
 C {ipin.sym} -600 -180 0 0 {name=p10 lab=VBNC}
 C {ipin.sym} -600 -150 0 0 {name=p11 lab=VBN}
-T {VBN is not used inside: the bottom sources are on CMFB, and the bias replica sets the point where CMFB balances} -600 -110 0 0 0.2 0.2 {}
+C {iopin.sym} -600 -120 0 0 {name=p12 lab=VDRV}
+T {the bottom sources are on CMFB, and the bias replica sets the point where CMFB balances; VBN feeds the clamp reference alone} -600 -80 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M3 l=2u w=80u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDD}
@@ -94,12 +95,40 @@ C {lab_pin.sym} 1220 230 0 1 {name=l44 lab=VSS}
 C {lab_pin.sym} 1220 200 0 1 {name=l45 lab=VSS}
 T {matches M10} 1280 190 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cpara.sym} 1600 200 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1600 170 0 1 {name=l46 lab=FOLDP}
-C {lab_pin.sym} 1600 230 0 1 {name=l47 lab=VSS}
-T {wire load estimate} 1640 190 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/cap_cpara.sym} 1900 200 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1900 170 0 1 {name=l48 lab=FOLDN}
-C {lab_pin.sym} 1900 230 0 1 {name=l49 lab=VSS}
-T {wire load estimate} 1940 190 0 0 0.2 0.2 {}
+T {output clamps: a saturated output in a search stays between about 0.3 V and VDRV} 0 400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=M12 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 470 0 1 {name=l50 lab=VDRV}
+C {lab_pin.sym} -20 500 0 0 {name=l51 lab=VCLH}
+C {lab_pin.sym} 20 530 0 1 {name=l52 lab=VCLH}
+C {lab_pin.sym} 20 500 0 1 {name=l53 lab=VDRV}
+T {reference diode, wide and starved: VCLH one weak-inversion VGS below VDRV} 60 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 700 0 0 {name=M13 l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 670 0 1 {name=l54 lab=VCLH}
+C {lab_pin.sym} -20 700 0 0 {name=l55 lab=VBN}
+C {lab_pin.sym} 20 730 0 1 {name=l56 lab=VSS}
+C {lab_pin.sym} 20 700 0 1 {name=l57 lab=VSS}
+T {1/16 of the 4u/2u replica: 0.3 uA} 60 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 500 0 0 {name=M14 l=1u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 470 0 1 {name=l58 lab=OUTP}
+C {lab_pin.sym} 780 500 0 0 {name=l59 lab=VCLH}
+C {lab_pin.sym} 820 530 0 1 {name=l60 lab=VSS}
+C {lab_pin.sym} 820 500 0 1 {name=l61 lab=OUTP}
+T {sinks the 15 uA load at VDRV + 0.2 V and leaks 1 nA at full scale, ff_hot; own well on OUTP} 880 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 500 0 0 {name=M15 l=1u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 1 {name=l62 lab=OUTN}
+C {lab_pin.sym} 1180 500 0 0 {name=l63 lab=VCLH}
+C {lab_pin.sym} 1220 530 0 1 {name=l64 lab=VSS}
+C {lab_pin.sym} 1220 500 0 1 {name=l65 lab=OUTN}
+T {matches M14} 1280 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 700 0 0 {name=M16 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 670 0 1 {name=l66 lab=VDD}
+C {lab_pin.sym} 780 700 0 0 {name=l67 lab=VBNC}
+C {lab_pin.sym} 820 730 0 1 {name=l68 lab=OUTP}
+C {lab_pin.sym} 820 700 0 1 {name=l69 lab=VSS}
+T {low clamp, one VGS below VBNC: feeds the 25 uA that the folding side pulls at 0.4 V, off above 0.9 V} 880 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 700 0 0 {name=M17 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 670 0 1 {name=l70 lab=VDD}
+C {lab_pin.sym} 1180 700 0 0 {name=l71 lab=VBNC}
+C {lab_pin.sym} 1220 730 0 1 {name=l72 lab=OUTN}
+C {lab_pin.sym} 1220 700 0 1 {name=l73 lab=VSS}
+T {matches M16} 1280 690 0 0 0.2 0.2 {}

@@ -1,6 +1,6 @@
 lilcap_comparator decisions, decision time and kickback
 .include $ROOT/build/netlist/lilcap_comparator.spice
-.param vdrv={min(3.1, vdd - 0.1)} vcm={vdd/2} rsource=10k
+.param vdrv=2.8 vcm={vdd/2} rsource=10k
 
 * supplies
 vdrv drv 0 {vdrv}

@@ -26,15 +26,16 @@ xhigh vdd3v6 vss vexc vbn vdrv3v6 lilcap_drive_rail
 iload3v6 vdrv3v6 vss 1u
 
 .control
-save v(vdrv) v(vexc) v(vbn) v(xdut.feedback) v(vdrv3v0) v(vdrv3v6) i(vdd)
+save v(vdd) v(vdrv) v(vexc) v(vbn) v(xdut.feedback) v(vdrv3v0) v(vdrv3v6) i(vdd)
 op
 let vdrv_v = v(vdrv)
 let vbn_v = v(vbn)
 let feedback_offset_mv = (v(xdut.feedback) - v(vexc))*1000
 let idd_ua = -i(vdd)*1e6 - 1
 let dropout_3v0_mv = (3.0 - v(vdrv3v0))*1000
+let headroom_mv = (v(vdd) - v(vdrv))*1000
 let vdrv_3v6_v = v(vdrv3v6)
-print vdrv_v vbn_v feedback_offset_mv idd_ua dropout_3v0_mv vdrv_3v6_v
+print vdrv_v headroom_mv vbn_v feedback_offset_mv idd_ua dropout_3v0_mv vdrv_3v6_v
 
 * loop gain from the reference-to-feedback response G: the amplifier sees VEXC - feedback, so T = G/(1 - G)
 ac dec 50 10 1g

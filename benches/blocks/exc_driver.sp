@@ -1,7 +1,7 @@
 lilcap_exc_driver settling, vexc charge and break before make
 .include $ROOT/build/netlist/lilcap_exc_driver.spice
 .include $ROOT/build/netlist/lilcap_level_shifter.spice
-.param vrail={min(3.1, vdd-0.05)}
+.param vrail=2.8
 
 * supplies and references
 vddd vddd 0 {vddd}

@@ -1,6 +1,6 @@
 lilcap_level_shifter delay, sr hold and rail charge
 .include $ROOT/build/netlist/lilcap_level_shifter.spice
-.param vrail={min(3.1, vdd-0.05)}
+.param vrail=2.8
 
 * supplies
 vddd vddd 0 {vddd}

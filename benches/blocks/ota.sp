@@ -4,7 +4,7 @@ lilcap_ota gain, transconductance and loop gains at the settled bias
 .include $ROOT/build/netlist/lilcap_bias.spice
 .include $ROOT/build/netlist/lilcap_caps.spice
 
-.param vdrv={min(3.1, vdd-0.1)}
+.param vdrv=2.8
 .param swing=1.28
 
 vdd vdd 0 {vdd}
@@ -12,11 +12,11 @@ vhi hi 0 {vdrv}
 vlo lo 0 0
 
 * core with its own bias and the dc-point fixture
-.subckt core vdd vota sp sn op on ap an inp inn cmfbota cmfb vcm p1 p1b p2 p2b p3 p3b p4 p4b vod=0
+.subckt core vdd vota sp sn op on ap an inp inn cmfbota cmfb vcm p1 p1b p2 p2b p3 p3b p4 p4b vdr vod=0
 ib vdd ibias 10u
 cib ibias 0 1p
 xbias vdd 0 ibias vbp vbpc vbnc vbn vcm lilcap_bias
-xota ota_vdd 0 ota_inp ota_inn ota_outp ota_outn ota_cmfb vbp vbpc vbnc vbn lilcap_ota
+xota ota_vdd 0 ota_inp ota_inn ota_outp ota_outn ota_cmfb vbp vbpc vbnc vbn vdr lilcap_ota
 vpsup vota ota_vdd 0
 vpinp inp ota_inp 0
 vpinn inn ota_inn 0
@@ -46,7 +46,7 @@ rlan an vcm 1t
 
 * phase 4, differential loop
 v4a vota4 vdd 0
-x4 vdd vota4 sp4 sn4 op4 on4 ap4 an4 xp4 xn4 cm4 cm4 vcm4 lo hi lo hi lo hi hi lo core
+x4 vdd vota4 sp4 sn4 op4 on4 ap4 an4 xp4 xn4 cm4 cm4 vcm4 lo hi lo hi lo hi hi lo hi core
 r4gp ap4 sp4 3k
 r4gn an4 sn4 3k
 c4lp op4 0 2.03p
@@ -57,7 +57,7 @@ vz4n sn4 xp4 dc 0 ac 1
 iz4n xp4 0 dc 0 ac 0
 
 * phase 4, common-mode loop
-x4c vdd vdd sp4c sn4c op4c on4c ap4c an4c sn4c sp4c xc4 yc4 vcm4c lo hi lo hi lo hi hi lo core
+x4c vdd vdd sp4c sn4c op4c on4c ap4c an4c sn4c sp4c xc4 yc4 vcm4c lo hi lo hi lo hi hi lo hi core
 r4cgp ap4c sp4c 3k
 r4cgn an4c sn4c 3k
 c4clp op4c 0 2.03p
@@ -66,7 +66,7 @@ vz4c xc4 yc4 dc 0 ac 1
 iz4c 0 xc4 dc 0 ac 0
 
 * phase 3 reset, about 0.5 pF an output
-xr vdd vdd spr snr opr onr apr anr xpr xnr cmr cmr vcmr lo hi lo hi hi lo lo hi core
+xr vdd vdd spr snr opr onr apr anr xpr xnr cmr cmr vcmr lo hi lo hi hi lo lo hi hi core
 rrp spr opr 1.5k
 rrn snr onr 1.5k
 crlp opr 0 30f
@@ -77,7 +77,7 @@ vzrn snr xpr dc 0 ac 1
 izrn xpr 0 dc 0 ac 0
 
 * phase 3 reset, common-mode loop
-xrc vdd vdd sprc snrc oprc onrc aprc anrc snrc sprc xcr ycr vcmrc lo hi lo hi hi lo lo hi core
+xrc vdd vdd sprc snrc oprc onrc aprc anrc snrc sprc xcr ycr vcmrc lo hi lo hi hi lo lo hi hi core
 rrcp sprc oprc 1.5k
 rrcn snrc onrc 1.5k
 crclp oprc 0 30f
@@ -86,7 +86,7 @@ vzcr xcr ycr dc 0 ac 1
 izcr 0 xcr dc 0 ac 0
 
 * phase 1 reset with the sensor side
-x1 vdd vdd sp1 sn1 op1 on1 ap1 an1 xp1 xn1 cm1 cm1 vcm1 hi lo lo hi lo hi lo hi core
+x1 vdd vdd sp1 sn1 op1 on1 ap1 an1 xp1 xn1 cm1 cm1 vcm1 hi lo lo hi lo hi lo hi hi core
 r1p sp1 op1 1.5k
 r1n sn1 on1 1.5k
 r1ip sp1 pad1p 3k
@@ -101,7 +101,7 @@ vz1n sn1 xp1 dc 0 ac 1
 iz1n xp1 0 dc 0 ac 0
 
 * phase 2, cg on the output
-x2 vdd vdd sp2 sn2 op2 on2 ap2 an2 xp2 xn2 cm2 cm2 vcm2 lo hi hi lo lo hi lo hi core
+x2 vdd vdd sp2 sn2 op2 on2 ap2 an2 xp2 xn2 cm2 cm2 vcm2 lo hi hi lo lo hi lo hi hi core
 r2ip sp2 pad2p 3k
 r2in sn2 pad2n 3k
 c2ip pad2p 0 5.7p
@@ -116,19 +116,19 @@ vz2n sn2 xp2 dc 0 ac 1
 iz2n xp2 0 dc 0 ac 0
 
 * open loop at 0 and +-0.64 V per side
-xo0 vdd vdd so0p so0n oo0p oo0n ao0p ao0n io0p io0n cmo0 cmo0 vcmo0 lo hi lo hi lo hi hi lo core vod=0
+xo0 vdd vdd so0p so0n oo0p oo0n ao0p ao0n io0p io0n cmo0 cmo0 vcmo0 lo hi lo hi lo hi hi lo hi core vod=0
 eo0 mo0 0 vcmo0 0 1
 vo0p io0p mo0 dc 0 ac 0.5
 vo0n mo0 io0n dc 0 ac 0.5
 co0p oo0p 0 2.03p
 co0n oo0n 0 2.03p
-xo1 vdd vdd so1p so1n oo1p oo1n ao1p ao1n io1p io1n cmo1 cmo1 vcmo1 lo hi lo hi lo hi hi lo core vod={swing}
+xo1 vdd vdd so1p so1n oo1p oo1n ao1p ao1n io1p io1n cmo1 cmo1 vcmo1 lo hi lo hi lo hi hi lo hi core vod={swing}
 eo1 mo1 0 vcmo1 0 1
 vo1p io1p mo1 dc 0 ac 0.5
 vo1n mo1 io1n dc 0 ac 0.5
 co1p oo1p 0 2.03p
 co1n oo1n 0 2.03p
-xo2 vdd vdd so2p so2n oo2p oo2n ao2p ao2n io2p io2n cmo2 cmo2 vcmo2 lo hi lo hi lo hi hi lo core vod={-swing}
+xo2 vdd vdd so2p so2n oo2p oo2n ao2p ao2n io2p io2n cmo2 cmo2 vcmo2 lo hi lo hi lo hi hi lo hi core vod={-swing}
 eo2 mo2 0 vcmo2 0 1
 vo2p io2p mo2 dc 0 ac 0.5
 vo2n mo2 io2n dc 0 ac 0.5
@@ -136,7 +136,7 @@ co2p oo2p 0 2.03p
 co2n oo2n 0 2.03p
 
 * short-circuit transconductance
-xg vdd vdd sgp sgn ogp ogn agp agn igp ign cmg cmg vcmg lo hi lo hi lo hi hi lo core
+xg vdd vdd sgp sgn ogp ogn agp agn igp ign cmg cmg vcmg lo hi lo hi lo hi hi lo hi core
 eg mg 0 vcmg 0 1
 vgp igp mg dc 0 ac 0.5
 vgn mg ign dc 0 ac 0.5

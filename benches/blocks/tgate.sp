@@ -1,6 +1,6 @@
 lilcap_tgate on resistance and charge injection
 .include $ROOT/build/netlist/lilcap_tgate.spice
-.param vdrv=3.1
+.param vdrv=2.8
 
 vdrv drv 0 {vdrv}
 vss vss 0 0

@@ -1,6 +1,6 @@
 lilcap_trim_array charge per excitation step and bottom-plate settling
 .include $ROOT/build/netlist/lilcap_trim_array.spice
-.param vdrv={min(3.1, vdd - 0.1)} vexc=2.0 vin={vdd/2}
+.param vdrv=2.8 vexc=2.0 vin={vdd/2}
 .param code=0 sel=1
 .func bit(k) {floor(code/2**k) - 2*floor(code/2**(k + 1))}
 

@@ -31,12 +31,12 @@ cpadn inn 0 3p
 cexc exc 0 4p
 
 * filter input: 2 pF per side, sampled in phase 4 and emptied in phase 2
-vfdrv fdrv 0 3.1
+vfdrv fdrv 0 2.8
 vfcm fcm 0 {vdd/2}
-vfs4 fs4s 0 pulse(0 3.1 15u 2n 2n 4.598u 20u)
-vfs4b fs4bs 0 pulse(3.1 0 15u 2n 2n 4.598u 20u)
-vfs2 fs2s 0 pulse(0 3.1 5u 2n 2n 4.598u 20u)
-vfs2b fs2bs 0 pulse(3.1 0 5u 2n 2n 4.598u 20u)
+vfs4 fs4s 0 pulse(0 2.8 15u 2n 2n 4.598u 20u)
+vfs4b fs4bs 0 pulse(2.8 0 15u 2n 2n 4.598u 20u)
+vfs2 fs2s 0 pulse(0 2.8 5u 2n 2n 4.598u 20u)
+vfs2b fs2bs 0 pulse(2.8 0 5u 2n 2n 4.598u 20u)
 rfs4 fs4s fs4 1k
 rfs4b fs4bs fs4b 1k
 rfs2 fs2s fs2 1k
