@@ -1,16 +1,15 @@
-lilcap stability: loop gains of the shared amplifier in phase 4 and in reset, its common-mode loop, by double injection
+lilcap stability: loop gains of the shared amplifier in phase 4 and in reset, its common-mode loop and the drive rail, by double injection
 .include lib/supplies.spice
 
-* the cells of lilcap_core, wired as there, with each loop opened for injection
-* differential loop: at the amplifier inputs; common-mode loop: at the CMFB node
+* the core with each loop opened for injection: differential at the amplifier inputs (gp, gn), common mode
+* at the CMFB node (cmfbo to the amplifier, cmfbi from the switched capacitors); scripts/loop_gain.py opens it
 xbias vdd 0 ibias vbp vbpc vbnc vbn vcm lilcap_bias
 xrail vdd 0 vexc vbn vdrv lilcap_drive_rail
 rvexc vexcs vexc 100
 cibias ibias 0 1p
 
-xota vdd 0 otan otap outp outn cmfbo vbp vbpc vbnc vbn vdrv lilcap_ota
-xcmfb vdd 0 outp outn vcm vbn cmfbi p1 p1b p2 p2b p3 p3b p4 p4b lilcap_cmfb
-xcaps sp sn outp outn ap an vcm lilcap_caps
+xcore vdd 0 vdrv sp sn outp outn ap an vcm vbp vbpc vbnc vbn p1 p1b p2 p2b p3 p3b p4 p4b otap otan cmfbo cmfbi
++ lilcap_core_open
 xwsp sp 0 cparasitic c=15f
 xwsn sn 0 cparasitic c=15f
 xwop outp 0 cparasitic c=20f
@@ -20,17 +19,9 @@ xwan an 0 cparasitic c=15f
 xwfp outp sp cparasitic c=2f
 xwfn outn sn cparasitic c=2f
 
-* switches around the core, and the sensor side
+* sensor side
 xsinp inp sp sin sinb vdrv 0 lilcap_tgate
 xsinn inn sn sin sinb vdrv 0 lilcap_tgate
-xrst1p sp outp p1 p1b vdrv 0 lilcap_tgate
-xrst3p sp outp p3 p3b vdrv 0 lilcap_tgate
-xrst1n sn outn p1 p1b vdrv 0 lilcap_tgate
-xrst3n sn outn p3 p3b vdrv 0 lilcap_tgate
-xcgop ap outp p2 p2b vdrv 0 lilcap_tgate
-xcgon an outn p2 p2b vdrv 0 lilcap_tgate
-xcgip ap sp p4 p4b vdrv 0 lilcap_tgate
-xcgin an sn p4 p4b vdrv 0 lilcap_tgate
 csp exc inp 1p
 csn exc inn 1p
 cpadp inp 0 3p
@@ -77,6 +68,9 @@ iinjp 0 otap dc 0 ac 0
 iinjn 0 otan dc 0 ac 0
 vinjc cmfbo cmfbi dc 0 ac 0
 iinjc 0 cmfbo dc 0 ac 0
+
+* without a guess for VBN, Newton ends on a point with VBN at -0.84 V and the drive rail at 0.65 V
+.nodeset v(vbn)=0.8
 
 .control
 save all
@@ -200,5 +194,6 @@ if step_overshoot_pct gt 0.1
 else
   echo "step: no overshoot above 0.1%, which a second-order loop shows only with more than 76 degrees of margin"
 end
+rusage
 .endc
 .end

@@ -1,5 +1,7 @@
-lilcap device stress: supplies ramp from 0, then a trim starts; every hv MOS is watched
+lilcap device stress: supplies ramp from 0, then a search starts at rest +500 fF, whose first samples saturate the outputs; every hv MOS is watched
 * stress: tran 10n 80u
+* junctions are judged once the supplies and the drive rail have settled
+* stress: settled 12u
 .include lib/environment.spice
 .include lib/ramp.spice
 .include lib/code_loop.spice

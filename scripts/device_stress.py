@@ -1,6 +1,6 @@
-"""Largest voltage across any hv MOS of a bench: |Vgs|, |Vgd| and |Vds| over a transient.
+"""Largest voltages across the hv MOS of a bench over a transient: gate oxide, drain-source and junctions.
 
-A signoff command bench: python3 scripts/device_stress.py DECK. The deck holds the circuit and its sources and
+A signoff command bench: python3 -m scripts.device_stress DECK. The deck holds the circuit and its sources and
 a line '* stress: tran TSTEP TSTOP'. The script reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, flattens the circuit
 to find the four nodes of every hv MOS, saves those nodes alone, runs ngspice in $SIGNOFF_DIR and reads the raw file.
 """
@@ -13,47 +13,14 @@ from pathlib import Path
 
 import numpy as np
 
+from scripts.deck import DeckError, expand, logical_lines
+
 HV_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 ROOT = Path(__file__).resolve().parent.parent
 
 
-class StressError(Exception):
+class StressError(DeckError):
     pass
-
-
-def logical_lines(text):
-    """Lines with continuations joined and comments dropped, as ngspice reads them."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        line = re.sub(r"\s;.*$|\s\$\s.*$", "", line)
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def expand(path, root, seen=()):
-    """The deck's text with the project's own includes read in; the kit's libraries stay as lines."""
-    path = Path(path)
-    if path in seen:
-        raise StressError(f"{path} includes itself")
-    if not path.is_file():
-        raise StressError(f"{path} is missing")
-    out = []
-    for line in path.read_text().splitlines():
-        line = line.replace("$ROOT", str(root)).replace("${ROOT}", str(root))
-        match = re.match(r"""\s*\.inc(?:lude)?\s+['"]?([^'"\s]+)""", line, re.I)
-        if match and "/libs.tech/" not in match[1]:
-            name = Path(match[1])
-            target = name if name.is_absolute() else path.parent / name
-            out.append(expand(target, root, (*seen, path)))
-        else:
-            out.append(line)
-    return "\n".join(out)
 
 
 def parse(text):
@@ -130,18 +97,48 @@ def node_vector(table, node):
     raise StressError(f"no vector for node {node}")
 
 
-def worst(table, found):
-    """(volts, device, pair) of the largest |Vgs|, |Vgd| or |Vds| over all devices and times."""
-    best = (-1.0, "", "")
-    for name, _, (drain, gate, source, _bulk) in found:
-        d, g, s = (node_vector(table, node) for node in (drain, gate, source))
-        for pair, volts in (("gs", g - s), ("gd", g - d), ("ds", d - s)):
+def peaks(table, found):
+    """Worst cases over all devices and times, each (volts, device, what):
+    gate, the largest |Vgs| or |Vgd|; drain, the largest |Vds|; junction, the largest forward bias of a source, drain
+    or n-well junction (0 when every junction is reversed)."""
+    gate, drain, junction = (-1.0, "", ""), (-1.0, "", ""), (0.0, "", "none forward")
+    for name, model, (drain_node, gate_node, source_node, bulk_node) in found:
+        d, g, s, b = (node_vector(table, node) for node in (drain_node, gate_node, source_node, bulk_node))
+        for pair, volts in (("gs", g - s), ("gd", g - d)):
             peak = float(np.max(np.abs(volts)))
-            if peak > best[0]:
-                best = (peak, name, pair)
-    if best[0] < 0:
+            if peak > gate[0]:
+                gate = (peak, name, f"|V{pair}|")
+        peak = float(np.max(np.abs(d - s)))
+        if peak > drain[0]:
+            drain = (peak, name, "|Vds|")
+        # an nmos junction opens with its bulk above source or drain, a pmos one below; an n-well below the substrate
+        sign = 1.0 if model == "sg13_hv_nmos" else -1.0
+        sides = [("bulk-source", sign * (b - s)), ("bulk-drain", sign * (b - d))]
+        if model == "sg13_hv_pmos":
+            sides.append(("n-well to substrate", 0.0 - b))
+        for side, volts in sides:
+            peak = float(np.max(volts))
+            if peak > junction[0]:
+                junction = (peak, name, side)
+    if gate[0] < 0:
         raise StressError("no hv MOS in the circuit")
-    return best
+    return {"gate": gate, "drain": drain, "junction": junction}
+
+
+def seconds(word):
+    """A time as ngspice writes it (12u, 1.5e-5), in seconds."""
+    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)([munpf]?)s?", word.strip().lower())
+    if not match:
+        raise StressError(f"unreadable time {word}")
+    return float(match[1]) * {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[match[2]]
+
+
+def after(table, start):
+    """The table from the first point at or after start."""
+    first = int(np.searchsorted(table["time"], start))
+    if first >= len(table["time"]):
+        raise StressError(f"the run ends before {start * 1e6:g} us")
+    return {name: values[first:] for name, values in table.items()}
 
 
 def deck_text(body, header, netlist, found, stop_line, folder):
@@ -155,7 +152,7 @@ def deck_text(body, header, netlist, found, stop_line, folder):
     body = re.sub(r'sim_args=\["[^"]*lilcap_trim_cosim\.vvp"\]', 'sim_args=["./cosim.vvp"]', body)
     lines = [line for line in body.splitlines() if line.strip().lower() != ".end"]
     saves = [f".save {' '.join(f'v({node})' for node in nodes[start:start + 20])}" for start in range(0, len(nodes), 20)]
-    control = [".control", f"tran {stop_line[0]} {stop_line[1]}", "write stress.raw", ".endc"]
+    control = [".control", f"tran {stop_line[0]} {stop_line[1]}", "write stress.raw", "rusage", ".endc"]
     return "\n".join(["* device stress", Path(header).read_text(), f".include {netlist}", *lines[1:], *saves, *control, ".end"]) + "\n"
 
 
@@ -172,6 +169,10 @@ def main(arguments):
         stop = re.search(r"^\*\s*stress:\s*tran\s+(\S+)\s+(\S+)", text, re.M)
         if not stop:
             raise StressError(f"{deck} has no '* stress: tran TSTEP TSTOP' line")
+        marker = re.search(r"^\*\s*stress:\s*settled\s+(\S+)", text, re.M)
+        if not marker:
+            raise StressError(f"{deck} has no '* stress: settled TIME' line")
+        settled = seconds(marker[1])
         found = devices(*parse(Path(netlist).read_text() + "\n" + text))
         run = Path(folder) / "stress.sp"
         run.write_text(deck_text(text, header, netlist, found, stop.groups(), folder))
@@ -179,13 +180,19 @@ def main(arguments):
         (Path(folder) / "stress.log").write_text(done.stdout + done.stderr)
         if done.returncode or "aborted" in done.stdout:
             raise StressError(f"ngspice failed; see {folder}/stress.log")
-        volts, name, pair = worst(read_raw(Path(folder) / "stress.raw"), found)
-    except StressError as error:
+        table = read_raw(Path(folder) / "stress.raw")
+        worst = peaks(table, found)
+        operating = peaks(after(table, settled), found)
+    except DeckError as error:
         print(f"error: device stress: {error}")
         return 1
     print(f"hv_devices = {len(found)}")
-    print(f"device_max_v = {volts:.4g}")
-    print(f"* worst: {name}, |V{pair}|")
+    for figure, (volts, name, what) in (("gate_max_v", worst["gate"]), ("drain_max_v", worst["drain"]),
+                                        ("junction_forward_v", operating["junction"]),
+                                        ("junction_forward_ramp_v", worst["junction"])):
+        print(f"{figure} = {volts:.4g}")
+        print(f"* {figure}: {name or 'no device'}, {what}")
+    print(f"device_max_v = {max(worst['gate'][0], worst['drain'][0]):.4g}")
     return 0
 
 

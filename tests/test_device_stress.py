@@ -42,39 +42,76 @@ class Flatten(unittest.TestCase):
             device_stress.devices(*device_stress.parse(NETLIST.replace("x1 n1 n2 ctl 0 top", "x1 n1 n2 0 top")))
 
 
-class Worst(unittest.TestCase):
-    def table(self, gate_peak, drain_peak):
+class Peaks(unittest.TestCase):
+    def table(self, gate_peak, drain_peak, bulk=0.0):
         time = np.linspace(0, 1e-6, 11)
         return {"time": time, "v(n1)": np.where(time > 5e-7, drain_peak, 0.0), "v(n2)": np.zeros(11),
-                "v(ctl)": np.where(time > 2e-7, gate_peak, 0.0), "v(x1.xp1.mid)": np.zeros(11)}
+                "v(ctl)": np.where(time > 2e-7, gate_peak, 0.0), "v(x1.xp1.mid)": np.full(11, bulk)}
 
-    def test_known_answer_both_orders(self):
+    def peaks(self, columns):
         found = device_stress.devices(*device_stress.parse(NETLIST))
         with tempfile.TemporaryDirectory() as folder:
-            for gate_peak, drain_peak, expected in ((3.1, 3.6, (3.6, "x1.xp1.xm1", "ds")),
-                                                    (3.6, 3.1, (3.6, "x1.xp1.xm1", "gs"))):
-                path = Path(folder) / "stress.raw"
-                write_raw(path, self.table(gate_peak, drain_peak))
-                volts, name, pair = device_stress.worst(device_stress.read_raw(path), found)
-                self.assertAlmostEqual(volts, expected[0])
-                self.assertEqual((name, pair), expected[1:])
+            path = Path(folder) / "stress.raw"
+            write_raw(path, columns)
+            return device_stress.peaks(device_stress.read_raw(path), found)
+
+    def test_gate_and_drain_apart_both_orders(self):
+        worst = self.peaks(self.table(3.1, 3.6))
+        self.assertAlmostEqual(worst["gate"][0], 3.1)
+        self.assertAlmostEqual(worst["drain"][0], 3.6)
+        self.assertEqual(worst["drain"][1:], ("x1.xp1.xm1", "|Vds|"))
+        worst = self.peaks(self.table(3.6, 3.1))
+        self.assertAlmostEqual(worst["gate"][0], 3.6)
+        self.assertAlmostEqual(worst["drain"][0], 3.1)
+
+    def test_gate_to_drain(self):
+        # gate 1 V with the drain at -2.5 V gives 3.5 V from gate to drain, more than either alone
+        worst = self.peaks(self.table(1.0, -2.5))
+        self.assertAlmostEqual(worst["gate"][0], 3.5)
+        self.assertEqual(worst["gate"][2], "|Vgd|")
 
     def test_negative_swing_counts(self):
-        found = device_stress.devices(*device_stress.parse(NETLIST))
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "stress.raw"
-            write_raw(path, self.table(-3.5, 0.0))
-            self.assertAlmostEqual(device_stress.worst(device_stress.read_raw(path), found)[0], 3.5)
+        self.assertAlmostEqual(self.peaks(self.table(-3.5, 0.0))["gate"][0], 3.5)
+
+    def test_reversed_junctions_read_zero(self):
+        worst = self.peaks(self.table(1.0, 2.0))
+        self.assertEqual(worst["junction"][0], 0.0)
+
+    def test_nmos_source_below_its_bulk(self):
+        # xm1 has its source on mid and its bulk on the substrate
+        worst = self.peaks(self.table(1.0, 0.0, bulk=-0.4))
+        self.assertAlmostEqual(worst["junction"][0], 0.4)
+        self.assertEqual(worst["junction"][1:], ("x1.xp1.xm1", "bulk-source"))
+
+    def test_pmos_source_above_its_well(self):
+        # xm2 has its source on n2 and its well on the substrate
+        columns = self.table(1.0, 0.0)
+        columns["v(n2)"] = np.full(11, 0.5)
+        worst = self.peaks(columns)
+        self.assertAlmostEqual(worst["junction"][0], 0.5)
+        self.assertEqual(worst["junction"][1:], ("x1.xp1.xm2", "bulk-source"))
 
     def test_missing_node(self):
-        found = device_stress.devices(*device_stress.parse(NETLIST))
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "stress.raw"
-            columns = self.table(1.0, 1.0)
-            del columns["v(x1.xp1.mid)"]
-            write_raw(path, columns)
-            with self.assertRaises(device_stress.StressError):
-                device_stress.worst(device_stress.read_raw(path), found)
+        columns = self.table(1.0, 1.0)
+        del columns["v(x1.xp1.mid)"]
+        with self.assertRaises(device_stress.StressError):
+            self.peaks(columns)
+
+
+class Window(unittest.TestCase):
+    def test_times(self):
+        self.assertAlmostEqual(device_stress.seconds("12u"), 12e-6)
+        self.assertAlmostEqual(device_stress.seconds("1.5e-5"), 15e-6)
+        self.assertAlmostEqual(device_stress.seconds("80n"), 80e-9)
+        with self.assertRaises(device_stress.StressError):
+            device_stress.seconds("12 us later")
+
+    def test_after_keeps_the_late_part(self):
+        table = {"time": np.array([0.0, 1e-6, 2e-6, 3e-6]), "v(a)": np.array([5.0, 4.0, 1.0, 2.0])}
+        late = device_stress.after(table, 2e-6)
+        self.assertEqual(list(late["v(a)"]), [1.0, 2.0])
+        with self.assertRaises(device_stress.StressError):
+            device_stress.after(table, 4e-6)
 
 
 class Inputs(unittest.TestCase):

@@ -35,10 +35,10 @@ C {lab_pin.sym} 420 0 0 1 {name=l12 lab=VDRV}
 T {minimum logic, L 0.5u for the 3.1 V rail} 460 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 240 0 0 {name=M4 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 210 0 1 {name=l13 lab=exc_up_n}
-C {lab_pin.sym} 380 240 0 0 {name=l14 lab=E}
+C {lab_pin.sym} 380 240 0 0 {name=l14 lab=exc_down_n}
 C {lab_pin.sym} 420 270 0 1 {name=l15 lab=exc_nand}
 C {lab_pin.sym} 420 240 0 1 {name=l16 lab=VSS}
-T {W 1u: two in series} 460 230 0 0 0.2 0.2 {}
+T {W 1u: two in series; the interlock input on top, so the inner node is high, not floating at 0 V, when that input falls} 460 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=M5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l17 lab=VDRV}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=exc_down_n}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 820 0 0 1 {name=l20 lab=VDRV}
 T {matches M3} 860 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 240 0 0 {name=M6 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 210 0 1 {name=l21 lab=exc_nand}
-C {lab_pin.sym} 780 240 0 0 {name=l22 lab=exc_down_n}
+C {lab_pin.sym} 780 240 0 0 {name=l22 lab=E}
 C {lab_pin.sym} 820 270 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 820 240 0 1 {name=l24 lab=VSS}
 T {matches M4} 860 230 0 0 0.2 0.2 {}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 420 600 0 1 {name=l68 lab=VDRV}
 T {matches M3} 460 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 840 0 0 {name=M18 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 810 0 1 {name=l69 lab=excb_up_n}
-C {lab_pin.sym} 380 840 0 0 {name=l70 lab=EB}
+C {lab_pin.sym} 380 840 0 0 {name=l70 lab=excb_down_n}
 C {lab_pin.sym} 420 870 0 1 {name=l71 lab=excb_nand}
 C {lab_pin.sym} 420 840 0 1 {name=l72 lab=VSS}
 T {matches M4} 460 830 0 0 0.2 0.2 {}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 820 600 0 1 {name=l76 lab=VDRV}
 T {matches M3} 860 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 840 0 0 {name=M20 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 810 0 1 {name=l77 lab=excb_nand}
-C {lab_pin.sym} 780 840 0 0 {name=l78 lab=excb_down_n}
+C {lab_pin.sym} 780 840 0 0 {name=l78 lab=EB}
 C {lab_pin.sym} 820 870 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 820 840 0 1 {name=l80 lab=VSS}
 T {matches M4} 860 830 0 0 0.2 0.2 {}
@@ -195,3 +195,21 @@ C {lab_pin.sym} 2380 840 0 0 {name=l110 lab=excb_down}
 C {lab_pin.sym} 2420 870 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 2420 840 0 1 {name=l112 lab=VSS}
 T {matches M14} 2460 830 0 0 0.2 0.2 {}
+
+T {sense node loads: the fast edges of the output gates couple into the weak sensing inverters, and 25 fF keeps those nodes inside the rails} 2000 1100 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 1200 0 0 {name=C1 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1170 0 1 {name=l113 lab=exc_up}
+C {lab_pin.sym} 2000 1230 0 1 {name=l114 lab=VSS}
+T {25 fF} 2040 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 1200 0 0 {name=C2 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {lab_pin.sym} 2300 1170 0 1 {name=l115 lab=exc_down_n}
+C {lab_pin.sym} 2300 1230 0 1 {name=l116 lab=VSS}
+T {matches C1} 2340 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2600 1200 0 0 {name=C3 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 1170 0 1 {name=l117 lab=excb_up}
+C {lab_pin.sym} 2600 1230 0 1 {name=l118 lab=VSS}
+T {matches C1} 2640 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2900 1200 0 0 {name=C4 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {lab_pin.sym} 2900 1170 0 1 {name=l119 lab=excb_down_n}
+C {lab_pin.sym} 2900 1230 0 1 {name=l120 lab=VSS}
+T {matches C1} 2940 1190 0 0 0.2 0.2 {}
