@@ -37,18 +37,18 @@ C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=EN}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
 T {small: drives one gate} 1260 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=M5 l=0.6u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=M5 l=0.6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=VDRV}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=NCLK}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=EVAL}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VDRV}
-T {4u: about 40 fF of gates, edge near 1 ns} 1660 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=M6 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {small, into 25 fF: a 2 ns clock edge keeps the precharged nodes from kicking 0.4 V above VDRV} 1660 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=M6 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=EVAL}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=NCLK}
 C {lab_pin.sym} 2020 30 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=VSS}
-T {2u: matches the 4u pull-up} 2060 -60 0 0 0.2 0.2 {}
+T {matches the weak pull-up} 2060 -60 0 0 0.2 0.2 {}
 T {strongarm} 2400 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=M7 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l25 lab=TAIL}
@@ -144,13 +144,13 @@ T {1u: matches M19} 1660 660 0 0 0.2 0.2 {}
 T {sr latch} 2000 480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 600 0 0 {name=M22 l=0.6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=l85 lab=S0}
-C {lab_pin.sym} 1980 600 0 0 {name=l86 lab=ONB}
+C {lab_pin.sym} 1980 600 0 0 {name=l86 lab=QB}
 C {lab_pin.sym} 2020 630 0 1 {name=l87 lab=S1}
 C {lab_pin.sym} 2020 600 0 1 {name=l88 lab=VDRV}
-T {nor, small: loads only the latch} 2060 660 0 0 0.2 0.2 {}
+T {nor, small: loads only the latch; the set input sits next to the output, so the inner node is low when that input rises} 2060 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 600 0 0 {name=M23 l=0.6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 570 0 1 {name=l89 lab=S1}
-C {lab_pin.sym} 2380 600 0 0 {name=l90 lab=QB}
+C {lab_pin.sym} 2380 600 0 0 {name=l90 lab=ONB}
 C {lab_pin.sym} 2420 630 0 1 {name=l91 lab=Q}
 C {lab_pin.sym} 2420 600 0 1 {name=l92 lab=VDRV}
 T {nor, small} 2460 660 0 0 0.2 0.2 {}
@@ -168,13 +168,13 @@ C {lab_pin.sym} 20 900 0 1 {name=l100 lab=VSS}
 T {nor, small} 60 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=M26 l=0.6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 870 0 1 {name=l101 lab=VDRV}
-C {lab_pin.sym} 380 900 0 0 {name=l102 lab=OPB}
+C {lab_pin.sym} 380 900 0 0 {name=l102 lab=Q}
 C {lab_pin.sym} 420 930 0 1 {name=l103 lab=S2}
 C {lab_pin.sym} 420 900 0 1 {name=l104 lab=VDRV}
 T {nor, small} 460 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 900 0 0 {name=M27 l=0.6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 870 0 1 {name=l105 lab=S2}
-C {lab_pin.sym} 780 900 0 0 {name=l106 lab=Q}
+C {lab_pin.sym} 780 900 0 0 {name=l106 lab=OPB}
 C {lab_pin.sym} 820 930 0 1 {name=l107 lab=QB}
 C {lab_pin.sym} 820 900 0 1 {name=l108 lab=VDRV}
 T {nor, small} 860 960 0 0 0.2 0.2 {}
@@ -228,3 +228,31 @@ C {lab_pin.sym} 1180 1200 0 0 {name=l214 lab=EN}
 C {lab_pin.sym} 1220 1230 0 1 {name=l215 lab=VSS}
 C {lab_pin.sym} 1220 1200 0 1 {name=l216 lab=VSS}
 T {en inverter, minimum} 1260 1260 0 0 0.2 0.2 {}
+
+T {output load: a logic input alone lets the 2.8 V edges of QB kick COMP 0.45 V outside VDDD} 2400 1100 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 1200 0 0 {name=C1 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 1170 0 1 {name=l217 lab=COMP}
+C {lab_pin.sym} 2400 1230 0 1 {name=l218 lab=VSS}
+T {25 fF} 2440 1190 0 0 0.2 0.2 {}
+
+T {clock and latch node loads: the weak clock inverter and the inner nodes of the nor stacks would be kicked outside the rails by the gates beside them} 3000 1100 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 1200 0 0 {name=C2 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {lab_pin.sym} 3000 1170 0 1 {name=l219 lab=EVAL}
+C {lab_pin.sym} 3000 1230 0 1 {name=l220 lab=VSS}
+T {25 fF: also slows the clock edge} 3040 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3400 1200 0 0 {name=C3 model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 3400 1170 0 1 {name=l221 lab=S1}
+C {lab_pin.sym} 3400 1230 0 1 {name=l222 lab=VSS}
+T {10 fF} 3440 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3700 1200 0 0 {name=C4 model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 3700 1170 0 1 {name=l223 lab=S2}
+C {lab_pin.sym} 3700 1230 0 1 {name=l224 lab=VSS}
+T {matches C3} 3740 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 1200 0 0 {name=C5 model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 4000 1170 0 1 {name=l225 lab=Q}
+C {lab_pin.sym} 4000 1230 0 1 {name=l226 lab=VSS}
+T {latch outputs, 10 fF each, for the same reason} 4040 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4300 1200 0 0 {name=C6 model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 4300 1170 0 1 {name=l227 lab=QB}
+C {lab_pin.sym} 4300 1230 0 1 {name=l228 lab=VSS}
+T {matches C5} 4340 1190 0 0 0.2 0.2 {}
