@@ -14,9 +14,11 @@ XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x \
 	--tcl 'set undo_type memory; set top_is_subckt 1' \
 	--rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist logic main sim check test clean
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-all: netlist logic
+.PHONY: all netlist logic layout plot main sim check test clean
+
+all: netlist logic layout
 
 netlist: $(NETLISTS)
 
@@ -33,6 +35,18 @@ logic: build/lilcap_trim_cosim.vvp
 build/lilcap_trim_cosim.vvp: $(RTL)
 	@mkdir -p build
 	iverilog -g2012 -o $@ -s lilcap_trim_cosim $(RTL)
+
+layout: build/gds/lilcap_core.gds
+
+build/gds/lilcap_core.gds: layout/lilcap_core.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/lilcap_core.py
+	@test -s $@
+
+plot: doc/lilcap_core.png
+
+doc/lilcap_core.png: layout/plot.py build/gds/lilcap_core.gds
+	$(KLAYOUT) -r layout/plot.py
 
 main: all
 	python3 scripts/main_job.py
