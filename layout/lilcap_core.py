@@ -194,12 +194,13 @@ def centre_patch(x, y, unit=UNIT):
     rect("TopMetal1", x + c - 1.89, y + c - 1.89, x + c + 1.89, y + c + 1.89)
 
 
-def dummy(x, y, side, unit=UNIT):
-    """A dummy unit; its top plate is tied to its own Metal5 plate beyond the MIM edge on the side given."""
+def dummy(x, y, side, unit=UNIT, along=3.0):
+    """A dummy unit; its top plate is tied to its own Metal5 plate beyond the MIM edge on the side given, at a
+    distance along that edge."""
     edge, plate = 0.6 + unit, unit + 1.2
-    spots = [(3.0 + i * 1.26, edge - 0.76 - j * 1.26) for i in (-0.5, 0.5) for j in (0, 1)]
-    tab = (2.0, edge - 2.65, 4.0, plate + 1.45)
-    via_spot = (3.0, plate + 0.8)
+    spots = [(along + i * 1.26, edge - 0.76 - j * 1.26) for i in (-0.5, 0.5) for j in (0, 1)]
+    tab = (along - 1.0, edge - 2.65, along + 1.0, plate + 1.45)
+    via_spot = (along, plate + 0.8)
     turn = {"top": lambda px, py: (px, py), "bottom": lambda px, py: (px, plate - py),
             "left": lambda px, py: (plate - py, px), "right": lambda px, py: (py, plate - px)}[side]
     mim(x, y, [turn(*spot) for spot in spots], unit)
@@ -216,6 +217,7 @@ def main_array():
     bus = {"top": {"AN": (ROWS - 1) * PITCH + 1.5, "AP": (ROWS - 1) * PITCH + 12.5},
            "bottom": {"AN": PLATE - 1.5, "AP": PLATE - 12.5}}
     middle = MIDDLE_ROW * PITCH
+    reach = {}
     track = {"SP": middle + c + 4.5, "SN": middle + c - 4.5, "OUTP": middle + c - 3.5, "OUTN": middle + c + 3.5}
     for row in range(ROWS):
         for column in range(COLUMNS):
@@ -223,7 +225,7 @@ def main_array():
             unit = kind(column, row)
             if unit == "D":
                 side = "top" if row == ROWS - 1 else "bottom" if row == 0 else "left" if column == 0 else "right"
-                dummy(x, y, side)
+                dummy(x, y, side, along=PLATE - 3.0 if side in ("top", "bottom") else 3.0)
                 continue
             centre_patch(x, y)
             half = "P" if unit in "FG" else "N"
@@ -235,12 +237,15 @@ def main_array():
                 via("Metal4", "Metal5", x + c - 3, track["OUT" + half] - 0.5, x + c + 3, track["OUT" + half] + 0.5)
             else:
                 via("Metal4", "Metal5", x + c - 3, y + c - 0.5, x + c + 3, y + c + 0.5)
-                # plate A runs on TopMetal1 along its column to the bus over the ring row beyond
+                # plate A runs on TopMetal1 along its column to the bus over the ring row beyond; the inner unit
+                # of the pair takes its own strap, offset so that it passes clear of the outer unit's plate
                 side = "top" if row > MIDDLE_ROW else "bottom"
                 far = bus[side]["A" + half]
-                rect("TopMetal1", x + c - 0.82, y + c, x + c + 0.82, far)
-                if row in (1, ROWS - 2):
-                    via_at("TopMetal1", "TopMetal2", x + c, far)
+                strap = c if row in (1, ROWS - 2) else c - 4.4
+                rect("TopMetal1", x + strap - 0.82, y + c - 0.82, x + c, y + c + 0.82)
+                rect("TopMetal1", x + strap - 0.82, y + c, x + strap + 0.82, far)
+                via_at("TopMetal1", "TopMetal2", x + strap, far)
+                reach.setdefault((side, half), []).append(x + strap)
 
     # dummy ring, one Metal5 sheet
     top_edge = (ROWS - 1) * PITCH
@@ -250,9 +255,9 @@ def main_array():
     rect("Metal5", WIDTH - PLATE, 0, WIDTH, top_edge + PLATE)
 
     # plate A buses over the ring rows, summing-node tracks on TopMetal2, output and VCM tracks on Metal4
-    for side in bus.values():
-        rect("TopMetal2", X_A - 1, side["AP"] - 1, column_centre(8) + 1, side["AP"] + 1)
-        rect("TopMetal2", column_centre(2) - 1, side["AN"] - 1, mirror(X_A) + 1, side["AN"] + 1)
+    for side, ys in bus.items():
+        rect("TopMetal2", X_A - 1, ys["AP"] - 1, max(reach[side, "P"]) + 1, ys["AP"] + 1)
+        rect("TopMetal2", min(reach[side, "N"]) - 1, ys["AN"] - 1, mirror(X_A) + 1, ys["AN"] + 1)
     rect("TopMetal2", X_S, track["SP"] - 1, column_centre(8) + 1, track["SP"] + 1)
     rect("TopMetal2", column_centre(2) - 1, track["SN"] - 1, mirror(X_S), track["SN"] + 1)
     rect("Metal4", X_OUT - 0.2, track["OUTP"] - 0.5, column_centre(8) + 3, track["OUTP"] + 0.5)
