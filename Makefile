@@ -16,7 +16,7 @@ XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x \
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlist logic layout plot main sim check test clean
+.PHONY: all netlist logic layout plot couplings main sim check test clean
 
 all: netlist logic layout
 
@@ -47,6 +47,10 @@ plot: doc/lilcap_core.png
 
 doc/lilcap_core.png: layout/plot.py build/gds/lilcap_core.gds
 	$(KLAYOUT) -r layout/plot.py
+
+# the extracted netlist comes from signoff extract signoff/lilcap_core.toml lilcap_core
+couplings:
+	python3 scripts/couplings.py build/extracted/lilcap_core.spice --max 6
 
 main: all
 	python3 scripts/main_job.py
