@@ -295,7 +295,6 @@ def gap_centre(column):
     return column * PITCH + PLATE + (PITCH - PLATE) / 2
 
 
-SIDE = 20.0
 OTA_GAP = 4.0
 
 
@@ -370,12 +369,36 @@ def switch_column():
 # amplifier, below the array and mirrored about its centre line
 XC = WIDTH / 2
 YA, YB, YC = -13.5, -26.5, -34.7
-X_FOLD, X_OUTP, X_VDD16, X_VSS14, X_VCLH = 69.0, 51.9, 50.3, 45.2, 109.0
 Y_OUT_LINK = YC - 3.0
+
+# each row from the centre line outward: device, gap before its Activ, Activ width; the right half mirrors it
+ROW_P = [("tail", 0.0, 12.05), ("load", 1.0, 7.44), ("cascode", 1.0, 4.44), ("clamp", 3.24, 5.82),
+         ("reference", 3.24, 1.68)]
+ROW_N = [("source", 0.5, 19.34), ("cascode", 1.0, 4.44), ("low clamp", 1.0, 3.06), ("bias", 1.0, 8.68)]
+
+# verticals, as distances from the centre line
+FOLD, OUT_LINE, LOW_CLAMP_VDD, CLAMP_VSS, VCLH_LINE = 10.03, 27.13, 28.73, 33.83, 29.97
 
 
 def mirror(x):
     return 2 * XC - x
+
+
+def inner_edge(row, name):
+    """Distance from the centre line to the inner Activ edge of a device of a row."""
+    distance = 0.0
+    for device, gap, width in row:
+        if device == name:
+            return distance + gap
+        distance += gap + width
+    raise KeyError(name)
+
+
+def place(row, name, side):
+    """Left Activ edge of a device, on the left (side -1) or right (side 1) of the centre line."""
+    width = dict((device, width) for device, _, width in row)[name]
+    inner = inner_edge(row, name)
+    return XC + inner if side > 0 else XC - inner - width
 
 
 def amplifier():
@@ -397,8 +420,8 @@ def amplifier():
         via("Metal1", "Metal2", side + 0.2, YA + 3.5, side + 0.8, YA + 6.5)
     rect("NWell", x0 - 2.24, YA - 0.62, x0 + width + 2.24, YA + 10.62)
     rect("Metal2", x0 - 2.0, YA + 3.5, x0 + width + 2.0, YA + 6.5)
-    rect("Metal2", X_FOLD - 0.2, YA + 0.2, x0, YA + 3.1)
-    rect("Metal2", x0 + width, YA + 6.9, mirror(X_FOLD) + 0.2, YA + 9.8)
+    rect("Metal2", XC - FOLD - 0.2, YA + 0.2, x0, YA + 3.1)
+    rect("Metal2", x0 + width, YA + 6.9, XC + FOLD + 0.2, YA + 9.8)
     for net, end, toward in (("SP", gap_centre(2), 0), ("SN", gap_centre(4), 2)):
         x1, y1, x2, y2 = bars[net]
         xv = x1 + 0.15 if toward == 0 else x2 - 0.15
@@ -411,11 +434,10 @@ def amplifier():
     tie = 9.5
     mos("pmosHV", XC - 12.05, YB, 8.0, 2.0, ["VDD", "TAIL"] * 5 + ["VDD"], ["VBP"] * 10, {"TAIL": (0.5, 7.5)},
         {"VBP": ("bottom", 0)}, ties={"VDD": tie})
-    for side in (1, -1):
-        p = side == 1
-        load, cascode, out, clamp = ("LOADP", "M6", "OUTP", 44.04) if p else ("LOADN", "M7", "OUTN", mirror(49.86))
-        x_load = XC - 12.05 - 1.0 - 7.44 if p else XC + 12.05 + 1.0
-        x_cascode = x_load - 1.0 - 4.44 if p else x_load + 7.44 + 1.0
+    for side in (-1, 1):
+        p = side < 0
+        load, out = ("LOADP", "OUTP") if p else ("LOADN", "OUTN")
+        x_load, x_cascode, clamp = (place(ROW_P, name, side) for name in ("load", "cascode", "clamp"))
         mos("pmosHV", x_load, YB, 8.0, 2.0, ["VDD", load] * 2 if p else [load, "VDD"] * 2, ["VBP"] * 3,
             {load: (0.5, 7.5)}, {"VBP": ("bottom", 0)}, ties={"VDD": tie})
         mos("pmosHV", x_cascode, YB, 6.0, 1.0, [out, load] * 2 if p else [load, out] * 2, ["VBPC"] * 3,
@@ -428,20 +450,21 @@ def amplifier():
             {"VCLH": ("bottom", 2)}, ties={out: tie})
         tap("ntap1", clamp, YB + 9.0, 5.82, 1.0)
         rect("NWell", clamp - 0.62, YB - 0.62, clamp + 6.44, YB + 10.24)
-        x_out = X_OUTP if p else mirror(X_OUTP)
+        x_out = XC + side * OUT_LINE
         rect("Metal1", min(clamp + 5.7, x_out), YB + 9.08, max(clamp + 0.12, x_out), YB + 9.92)
         via_at("Metal1", "Metal3", x_out, YB + 9.5, 0.4, 0.6)
         band_end = x_cascode if p else x_cascode + 4.44
         rect("Metal2", min(band_end, x_out - 0.2), YB + 0.2, max(band_end, x_out + 0.2), YB + 2.8)
         via_at("Metal2", "Metal3", x_out, YB + 1.5, 0.4, 2.0)
-        x_vss = X_VSS14 if p else mirror(X_VSS14)
+        x_vss = XC + side * CLAMP_VSS
         via_at("Metal2", "Metal3", x_vss, YB + 4.0, 0.4, 2.0)
         rect("Metal3", x_vss - 0.2, Y_VSS, x_vss + 0.2, YB + 5.0)
         via_at("Metal2", "Metal3", x_vss, Y_VSS, 0.4, 1.0)
         via_at("Metal1", "Metal3", x_vss, YC - 1.0, 0.4, 0.6)
-    tap("ntap1", XC - 25.93, YB + 9.0, 51.86, 1.0)
-    rect("NWell", XC - 26.55, YB - 0.62, XC + 26.55, YB + 10.24)
-    x12 = mirror(49.86) + 6.44 + 2.0 + 0.62
+    edge = inner_edge(ROW_P, "clamp") - 3.24
+    tap("ntap1", XC - edge, YB + 9.0, 2 * edge, 1.0)
+    rect("NWell", XC - edge - 0.62, YB - 0.62, XC + edge + 0.62, YB + 10.24)
+    x12 = place(ROW_P, "reference", 1)
     mos("pmosHV", x12, YB, 8.0, 1.0, ["VDRV", "VCLH"], ["VCLH"], {}, {"VCLH": ("bottom", 2)}, ties={"VDRV": tie})
     rect("Metal1", x12 + 0.36, YB - 1.46, x12 + 1.61, YB - 1.20)
     rect("Metal1", x12 + 1.45, YB - 1.46, x12 + 1.61, YB)
@@ -449,19 +472,17 @@ def amplifier():
     rect("NWell", x12 - 0.62, YB - 0.62, x12 + 2.3, YB + 10.24)
     rect("Metal1", XC - 20.2, YB - 0.46, XC + 20.2, YB - 0.20)
     rect("Metal1", XC - 25.6, YB - 0.96, XC + 25.6, YB - 0.70)
-    rect("Metal1", 44.3, YB - 1.46, x12 + 1.0, YB - 1.20)
+    rect("Metal1", place(ROW_P, "clamp", -1) + 0.26, YB - 1.46, x12 + 1.0, YB - 1.20)
     for x in (XC - 4.0, XC + 4.0):
         via_at("Metal2", "Metal3", x, YA + 5.0, 1.0, 2.6)
         via_at("Metal2", "Metal3", x, YB + 4.0, 1.0, 6.6)
         rect("Metal3", x - 0.5, YB + 1.0, x + 0.5, YA + 6.0)
 
     # n folding sources, n cascodes and low clamps, the clamp reference's bias
-    for side in (1, -1):
-        p = side == 1
+    for side in (-1, 1):
+        p = side < 0
         fold, out = ("FOLDP", "OUTP") if p else ("FOLDN", "OUTN")
-        x_source = XC - 0.5 - 19.34 if p else XC + 0.5
-        x_cascode = x_source - 1.0 - 4.44 if p else x_source + 19.34 + 1.0
-        x_low = x_cascode - 1.0 - 3.06 if p else x_cascode + 4.44 + 1.0
+        x_source, x_cascode, x_low = (place(ROW_N, name, side) for name in ("source", "cascode", "low clamp"))
         mos("nmosHV", x_source, YC, 4.0, 2.0, ["VSS", fold] * 4 + ["VSS"], ["CMFB"] * 8, {fold: (2.2, 3.8)},
             {"CMFB": ("top", 0)}, ties={"VSS": -1.0})
         mos("nmosHV", x_cascode, YC, 6.0, 1.0, [out, fold] * 2 if p else [fold, out] * 2, ["VBNC"] * 3,
@@ -474,37 +495,39 @@ def amplifier():
         else:
             rect("Metal2", x_source + 19.2, YC + 2.2, x_cascode + 0.2, YC + 3.8)
             rect("Metal2", x_cascode + 4.3, YC + 0.2, x_low + 0.2, YC + 1.8)
-        x_fold = X_FOLD if p else mirror(X_FOLD)
+        x_fold = XC + side * FOLD
         y_pair = YA + 1.65 if p else YA + 8.35
         via_at("Metal2", "Metal3", x_fold, y_pair, 0.4, 2.9)
         via_at("Metal2", "Metal3", x_fold, YC + 3.0, 0.4, 1.6)
         rect("Metal3", x_fold - 0.2, YC + 2.5, x_fold + 0.2, y_pair)
-        x_out = X_OUTP if p else mirror(X_OUTP)
+        x_out = XC + side * OUT_LINE
         via_at("Metal2", "Metal3", x_out, YC + 1.0, 0.4, 1.6)
         rect("Metal3", x_out - 0.2, Y_DEV + 2.6, x_out + 0.2, YB + 9.8)
         via_at("Metal3", "Metal4", x_out, Y_OUT_LINK, 0.4, 1.0)
-        rect("Metal4", min(x_out, X_OUT if p else mirror(X_OUT)), Y_OUT_LINK - 0.5,
-             max(x_out, X_OUT if p else mirror(X_OUT)), Y_OUT_LINK + 0.5)
-        x_vdd = X_VDD16 if p else mirror(X_VDD16)
+        x_switches = X_OUT if p else mirror(X_OUT)
+        rect("Metal4", min(x_out, x_switches), Y_OUT_LINK - 0.5, max(x_out, x_switches), Y_OUT_LINK + 0.5)
+        x_vdd = XC + side * LOW_CLAMP_VDD
         via_at("Metal2", "Metal3", x_vdd, YC + 3.0, 0.4, 1.6)
         # VDD for the low clamp climbs over the output's tap link
-        x_tap = XC - 25.5 if p else XC + 25.5
+        x_tap = XC + side * 25.5
         rect("Metal3", x_vdd - 0.2, Y_DEV - 0.1, x_vdd + 0.2, YB + 10.7)
         via_at("Metal2", "Metal3", x_vdd, YB + 10.5, 0.4, 0.4)
         via_at("Metal1", "Metal2", x_tap, YB + 9.5, 0.4, 0.6)
         rect("Metal2", x_tap - 0.2, YB + 9.2, x_tap + 0.2, YB + 10.7)
         rect("Metal2", min(x_vdd, x_tap) - 0.2, YB + 10.3, max(x_vdd, x_tap) + 0.2, YB + 10.7)
     rect("Metal1", XC - 19.5, YC + 4.2, XC + 19.5, YC + 4.46)
-    rect("Metal1", 50.0, YC + 6.2, mirror(50.0), YC + 6.46)
-    x13 = mirror(49.69) + 1.0
+    low = place(ROW_N, "low clamp", -1)
+    rect("Metal1", low + 0.31, YC + 6.2, mirror(low + 0.31), YC + 6.46)
+    x13 = place(ROW_N, "bias", 1)
     mos("nmosHV", x13, YC, 1.0, 8.0, ["VCLH", "VSS"], ["VBN"], {"VCLH": (0.2, 0.8)}, {"VBN": ("top", 0)},
         reach=(0.6, 0.0), ties={"VSS": -1.0})
-    via_at("Metal2", "Metal3", X_VCLH, YC + 0.5, 0.4, 0.6)
-    rect("Metal3", X_VCLH - 0.2, YC + 0.3, X_VCLH + 0.2, YB - 1.0)
-    via_at("Metal1", "Metal3", X_VCLH, YB - 1.33, 0.4, 0.26)
-    tap("ptap1", 44.0, YC - 1.5, x13 + 8.68 - 44.0, 1.0)
-    rect("ThickGateOx", 49.69 - 0.27, YC - 0.52, x13 + 8.68 + 0.27, YC + 6.52)
-    rect("ThickGateOx", XC - 25.93 - 0.62, YB - 0.62, XC + 25.93 + 0.62, YB + 8.62)
+    x_vclh = XC + VCLH_LINE
+    via_at("Metal2", "Metal3", x_vclh, YC + 0.5, 0.4, 0.6)
+    rect("Metal3", x_vclh - 0.2, YC + 0.3, x_vclh + 0.2, YB - 1.0)
+    via_at("Metal1", "Metal3", x_vclh, YB - 1.33, 0.4, 0.26)
+    tap("ptap1", XC - CLAMP_VSS - 1.2, YC - 1.5, x13 + 8.68 - XC + CLAMP_VSS + 1.2, 1.0)
+    rect("ThickGateOx", low - 0.27, YC - 0.52, x13 + 8.68 + 0.27, YC + 6.52)
+    rect("ThickGateOx", XC - edge - 0.62, YB - 0.62, XC + edge + 0.62, YB + 8.62)
 
 
 # common-mode feedback: its capacitors in a row with end dummies, its switches in a row below
@@ -535,7 +558,7 @@ def cmfb():
         if unit == "D":
             dummy(x, Y_CAPS, "left" if index == 0 else "right", CMFB_UNIT)
             x_via = x + plate - 0.9 if index == 0 else x + 0.9
-            x_vss = X_VSS14 if index == 0 else mirror(X_VSS14)
+            x_vss = XC - CLAMP_VSS if index == 0 else XC + CLAMP_VSS
             via_at("Metal3", "Metal5", x_via, Y_CAPS + 8.0, 0.6, 0.6)
             rect("Metal3", min(x_via, x_vss), Y_CAPS + 7.8, max(x_via, x_vss), Y_CAPS + 8.2)
             continue
@@ -564,9 +587,9 @@ def cmfb():
     first, last = left + CMFB_PITCH + c, left + 6 * CMFB_PITCH + c
     rect("TopMetal2", first - 1.0, drop - 1.0, last + 1.0, drop + 1.0)
     rect("Metal4", first - 3.0, Y_CAPS + 1.0, last + 3.0, Y_CAPS + 2.0)
-    rect("Metal4", X_OUTP + 1.0, Y_CAPS + 3.0, mirror(X_OUTP) + 0.3, Y_CAPS + 4.0)
-    via_at("Metal3", "Metal4", X_OUTP, Y_CAPS + 1.5, 0.4, 1.0)
-    via_at("Metal3", "Metal4", mirror(X_OUTP), Y_CAPS + 3.5, 0.4, 1.0)
+    rect("Metal4", XC - OUT_LINE + 1.0, Y_CAPS + 3.0, XC + OUT_LINE + 0.3, Y_CAPS + 4.0)
+    via_at("Metal3", "Metal4", XC - OUT_LINE, Y_CAPS + 1.5, 0.4, 1.0)
+    via_at("Metal3", "Metal4", XC + OUT_LINE, Y_CAPS + 3.5, 0.4, 1.0)
     via_at("Metal3", "TopMetal2", XC, drop, 0.4, 0.4)
     rect("Metal3", XC - 0.2, Y_DEV + 2.6, XC + 0.2, YC + 4.33)
     via_at("Metal1", "Metal3", XC, YC + 4.33, 0.4, 0.26)
@@ -592,11 +615,11 @@ def cmfb():
                 span = (switch_offset(4), switch_offset(11) + 1.28)
             x1, x2 = XC + side * span[0], XC + side * span[1]
             if raw == "OUT":
-                x2 = X_OUTP - 0.2 if side < 0 else mirror(X_OUTP) + 0.2
+                x2 = XC + side * (OUT_LINE + 0.2)
             if raw in ("VBN", "CMFB"):
                 x1 = XC
             rect("Metal2", x1, Y_DEV + y1, x2, Y_DEV + y2)
-        via_at("Metal2", "Metal3", X_OUTP if side < 0 else mirror(X_OUTP), Y_DEV + 2.8, 0.4, 0.4)
+        via_at("Metal2", "Metal3", XC + side * OUT_LINE, Y_DEV + 2.8, 0.4, 0.4)
         x_vcm = XC + side * 16.0
         via_at("Metal2", "Metal4", x_vcm, Y_DEV + 2.0, 0.4, 0.4)
         rect("Metal3", x_vcm - 0.2, Y_DEV + 2.0, x_vcm + 0.2, Y_CAPS - 1.0)
@@ -604,7 +627,7 @@ def cmfb():
         ntap = XC + side * 28.7
         tap("ntap1", ntap - 0.5, Y_DEV - 0.5, 1.0, 1.5)
         rect("NWell", XC + side * 29.44, Y_DEV - 0.74, XC + side * (switch_offset(8) - 0.62), Y_DEV + 1.24)
-        via_at("Metal1", "Metal3", X_VDD16 if side < 0 else mirror(X_VDD16), Y_DEV + 0.25, 0.4, 0.6)
+        via_at("Metal1", "Metal3", XC + side * LOW_CLAMP_VDD, Y_DEV + 0.25, 0.4, 0.6)
 
     # the middle pair: dummy switches on CMFB that take back its charge
     for x, gate in ((XC - 1.64, "P1B"), (XC + 0.36, "P3B")):
@@ -624,10 +647,11 @@ def cmfb():
     via_at("Metal2", "Metal4", XC + 4.0, Y_DEV + 2.0, 0.4, 0.4)
     rect("Metal3", XC + 3.8, Y_DEV + 2.0, XC + 4.2, Y_CAPS - 2.2)
     via_at("Metal3", "Metal4", XC + 4.0, Y_CAPS - 2.2, 0.4, 0.6)
-    rect("Metal4", XC + 3.8, Y_CAPS - 2.5, 117.2, Y_CAPS - 1.9)
-    via_at("Metal3", "Metal4", 117.0, Y_CAPS - 2.2, 0.4, 0.6)
-    rect("Metal3", 116.8, Y_CAPS - 2.2, 117.2, YC + 1.33)
-    via_at("Metal1", "Metal3", 117.0, YC + 1.33, 0.4, 0.26)
+    x_vbn = place(ROW_N, "bias", 1) + 7.63
+    rect("Metal4", XC + 3.8, Y_CAPS - 2.5, x_vbn + 0.2, Y_CAPS - 1.9)
+    via_at("Metal3", "Metal4", x_vbn, Y_CAPS - 2.2, 0.4, 0.6)
+    rect("Metal3", x_vbn - 0.2, Y_CAPS - 2.2, x_vbn + 0.2, YC + 1.33)
+    via_at("Metal1", "Metal3", x_vbn, YC + 1.33, 0.4, 0.26)
 
 
 def control_bus():
@@ -636,7 +660,7 @@ def control_bus():
     rect("Metal2", X_VSS - 0.3, Y_VSS - 0.5, mirror(X_VSS) + 0.3, Y_VSS + 0.5)
     via_at("Metal2", "Metal3", 2.0, Y_VSS, 0.4, 1.0)
     # VDRV up to the clamp reference's well
-    x_vdrv = 118.5
+    x_vdrv = place(ROW_P, "reference", 1) + 1.24
     via_at("Metal2", "Metal3", x_vdrv, line_y("VDRV"), 0.4, 0.26, lone=False)
     rect("Metal3", x_vdrv - 0.2, line_y("VDRV"), x_vdrv + 0.2, YB + 9.5)
     via_at("Metal1", "Metal3", x_vdrv, YB + 9.5, 0.4, 0.6)
@@ -648,7 +672,7 @@ PORTS = [  # name, layer, x, y
     ("OUTP", "Metal3", X_OUT, 0.0), ("OUTN", "Metal3", mirror(X_OUT), 0.0),
     ("AP", "TopMetal2", X_A, 30.0), ("AN", "TopMetal2", mirror(X_A), 30.0), ("VCM", "Metal3", column_centre(0), -10.0),
     ("VBP", "Metal1", XC, YB - 0.33), ("VBPC", "Metal1", XC, YB - 0.83), ("VBNC", "Metal1", XC, YC + 6.33),
-    ("VBN", "Metal1", 113.0, YC + 1.33),
+    ("VBN", "Metal1", place(ROW_N, "bias", 1) + 3.6, YC + 1.33),
 ] + [(name, "Metal2", XC, line_y(name)) for name in LINES if name != "VDRV"]
 
 
