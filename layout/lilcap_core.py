@@ -260,12 +260,15 @@ def main_array():
         rect("TopMetal2", min(reach[side, "N"]) - 1, ys["AN"] - 1, mirror(X_A) + 1, ys["AN"] + 1)
     rect("TopMetal2", X_S, track["SP"] - 1, column_centre(8) + 1, track["SP"] + 1)
     rect("TopMetal2", column_centre(2) - 1, track["SN"] - 1, mirror(X_S), track["SN"] + 1)
-    rect("Metal4", X_OUT - 0.2, track["OUTP"] - 0.5, column_centre(8) + 3, track["OUTP"] + 0.5)
-    rect("Metal4", column_centre(2) - 3, track["OUTN"] - 0.5, mirror(X_OUT) + 0.2, track["OUTN"] + 0.5)
+    rect("Metal4", -0.6, track["OUTP"] - 0.5, column_centre(8) + 3, track["OUTP"] + 0.5)
+    rect("Metal4", column_centre(2) - 3, track["OUTN"] - 0.5, mirror(-0.6), track["OUTN"] + 0.5)
+    # at the switches the summing node comes down to Metal4 and the output to Metal3, so their verticals differ
     for x, name in ((X_S, "SP"), (mirror(X_S), "SN")):
-        via_at("Metal3", "TopMetal2", x, track[name], 0.4, 0.4)
-    for x, name in ((X_OUT, "OUTP"), (mirror(X_OUT), "OUTN")):
+        via_at("Metal4", "TopMetal2", x, track[name], 0.4, 0.4)
+    for x, name in ((-0.4, "OUTP"), (mirror(-0.4), "OUTN")):
         via_at("Metal3", "Metal4", x, track[name], 0.4, 1.0)
+        rect("Metal3", min(x, mirror(X_OUT) if x > XC else X_OUT), track[name] - 0.2,
+             max(x, mirror(X_OUT) if x > XC else X_OUT), track[name] + 0.2)
     for row in range(1, ROWS - 1):
         if row != MIDDLE_ROW:
             y = row * PITCH + c
@@ -334,7 +337,7 @@ def switch_column():
             if net == "A":
                 via("Metal2", "TopMetal2", X_A - 0.95, y + y1, X_A + 0.95, y + y2)
             else:
-                via("Metal2", "Metal3", end - 0.2, y + y1, end + 0.2, y + y2)
+                via("Metal2", "Metal4" if net == "S" else "Metal3", end - 0.2, y + y1, end + 0.2, y + y2)
         for net, gate_x, yc in ((inverse, X_PMOS + 0.64, y + 3.33), (gate, X_NMOS + 0.64, y - 1.33)):
             via_at("Metal1", "Metal2", gate_x, yc)
             rect("Metal2", line_x(net) - 0.13, yc - 0.2, gate_x + 0.2, yc + 0.2)
@@ -362,7 +365,7 @@ def switch_column():
     via_at("Metal2", "Metal3", X_VSS, Y_VSS, 0.4, 1.0)
     rect("Metal3", X_OUT - 0.2, Y_OUT_LINK - 0.5, X_OUT + 0.2, SWITCHES[1][1] + 1.6)
     via_at("Metal3", "Metal4", X_OUT, Y_OUT_LINK, 0.4, 1.0)
-    rect("Metal3", X_S - 0.2, MIDDLE_ROW * PITCH + CENTRE - 5.0, X_S + 0.2, top_row - 0.4)
+    rect("Metal4", X_S - 0.2, MIDDLE_ROW * PITCH + CENTRE - 5.0, X_S + 0.2, top_row - 0.4)
     rect("TopMetal2", X_A - 1.0, 0.5, X_A + 1.0, (ROWS - 1) * PITCH + 13.5)
 
 
