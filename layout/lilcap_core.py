@@ -160,7 +160,8 @@ ARRAY = [
     "D G g g G G g g G D",
     "D D D D D D D D D D",
 ]
-PITCH = 16.0
+# columns leave room in their gaps for the summing nodes to drop; rows need only the plate spacing
+PITCH, ROW_PITCH = 16.0, 14.7
 UNIT = 12.86
 PLATE = UNIT + 1.2
 CENTRE = PLATE / 2
@@ -175,7 +176,7 @@ def kind(column, row):
 
 
 def unit_origin(column, row):
-    return column * PITCH, row * PITCH
+    return column * PITCH, row * ROW_PITCH
 
 
 def mim(x, y, vias, unit=UNIT):
@@ -214,9 +215,9 @@ def dummy(x, y, side, unit=UNIT, along=3.0):
 def main_array():
     c = CENTRE
     # the two plate-A buses of a ring row lie 9 um apart, since their coupling adds to Cg in the differential gain
-    bus = {"top": {"AN": (ROWS - 1) * PITCH + 1.5, "AP": (ROWS - 1) * PITCH + 12.5},
+    bus = {"top": {"AN": (ROWS - 1) * ROW_PITCH + 1.5, "AP": (ROWS - 1) * ROW_PITCH + 12.5},
            "bottom": {"AN": PLATE - 1.5, "AP": PLATE - 12.5}}
-    middle = MIDDLE_ROW * PITCH
+    middle = MIDDLE_ROW * ROW_PITCH
     reach = {}
     track = {"SP": middle + c + 4.5, "SN": middle + c - 4.5, "OUTP": middle + c - 3.5, "OUTN": middle + c + 3.5}
     for row in range(ROWS):
@@ -248,7 +249,7 @@ def main_array():
                 reach.setdefault((side, half), []).append(x + strap)
 
     # dummy ring, one Metal5 sheet
-    top_edge = (ROWS - 1) * PITCH
+    top_edge = (ROWS - 1) * ROW_PITCH
     rect("Metal5", 0, 0, WIDTH, PLATE)
     rect("Metal5", 0, top_edge, WIDTH, top_edge + PLATE)
     rect("Metal5", 0, 0, PLATE, top_edge + PLATE)
@@ -271,10 +272,10 @@ def main_array():
              max(x, mirror(X_OUT) if x > XC else X_OUT), track[name] + 0.2)
     for row in range(1, ROWS - 1):
         if row != MIDDLE_ROW:
-            y = row * PITCH + c
+            y = row * ROW_PITCH + c
             rect("Metal4", column_centre(0) - 0.5, y - 0.5, column_centre(8) + 3, y + 0.5)
             via_at("Metal3", "Metal4", column_centre(0), y, 0.4, 1.0)
-    rect("Metal3", column_centre(0) - 0.2, Y_CAPS - 1.3, column_centre(0) + 0.2, (ROWS - 2) * PITCH + c + 0.5)
+    rect("Metal3", column_centre(0) - 0.2, Y_CAPS - 1.3, column_centre(0) + 0.2, (ROWS - 2) * ROW_PITCH + c + 0.5)
 
     # the dummy ring to VSS
     via_at("Metal3", "Metal5", 2.0, 2.0, 1.0, 1.0)
@@ -302,11 +303,12 @@ OTA_GAP = 4.0
 
 
 # switches beside each side of the array, drawn for the OUTP side and mirrored for the other
+Y_MIDDLE = MIDDLE_ROW * ROW_PITCH + CENTRE
 SWITCHES = [  # name, row, gate, inverse gate, net of the band above the devices, net of the band below
-    ("cgi", 63.0, "P4", "P4B", "A", "S"),
-    ("rst1", 57.4, "P1", "P1B", "S", "OUT"),
-    ("rst3", 51.8, "P3", "P3B", "S", "OUT"),
-    ("cgo", 46.2, "P2", "P2B", "A", "OUT"),
+    ("cgi", Y_MIDDLE + 7.97, "P4", "P4B", "A", "S"),
+    ("rst1", Y_MIDDLE + 2.37, "P1", "P1B", "S", "OUT"),
+    ("rst3", Y_MIDDLE - 3.23, "P3", "P3B", "S", "OUT"),
+    ("cgo", Y_MIDDLE - 8.83, "P2", "P2B", "A", "OUT"),
 ]
 LINES = ["P1", "P1B", "P2", "P2B", "P3", "P3B", "P4", "P4B", "VDRV"]
 X_A, X_LINES, X_NTAP, X_PMOS, X_NMOS, X_PTAP, X_OUT, X_S = -19.0, -17.2, -12.3, -10.4, -7.6, -5.7, -4.5, -1.2
@@ -365,8 +367,8 @@ def switch_column():
     via_at("Metal2", "Metal3", X_VSS, Y_VSS, 0.4, 1.0)
     rect("Metal3", X_OUT - 0.2, Y_OUT_LINK - 0.5, X_OUT + 0.2, SWITCHES[1][1] + 1.6)
     via_at("Metal3", "Metal4", X_OUT, Y_OUT_LINK, 0.4, 1.0)
-    rect("Metal4", X_S - 0.2, MIDDLE_ROW * PITCH + CENTRE - 5.0, X_S + 0.2, top_row - 0.4)
-    rect("TopMetal2", X_A - 1.0, 0.5, X_A + 1.0, (ROWS - 1) * PITCH + 13.5)
+    rect("Metal4", X_S - 0.2, Y_MIDDLE - 5.0, X_S + 0.2, top_row - 0.4)
+    rect("TopMetal2", X_A - 1.0, 0.5, X_A + 1.0, (ROWS - 1) * ROW_PITCH + 13.5)
 
 
 # amplifier, below the array and mirrored about its centre line
