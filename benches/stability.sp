@@ -10,14 +10,6 @@ cibias ibias 0 1p
 
 xcore vdd 0 vdrv sp sn outp outn ap an vcm vbp vbpc vbnc vbn p1 p1b p2 p2b p3 p3b p4 p4b otap otan cmfbo cmfbi
 + lilcap_core_open
-xwsp sp 0 cparasitic c=15f
-xwsn sn 0 cparasitic c=15f
-xwop outp 0 cparasitic c=20f
-xwon outn 0 cparasitic c=20f
-xwap ap 0 cparasitic c=15f
-xwan an 0 cparasitic c=15f
-xwfp outp sp cparasitic c=2f
-xwfn outn sn cparasitic c=2f
 
 * sensor side
 xsinp inp sp sin sinb vdrv 0 lilcap_tgate

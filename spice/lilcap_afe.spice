@@ -75,17 +75,6 @@ xtrimn INN EXC EXCB B8 B8B B0 B1 B2 B3 B4 B5 B6 B7 B0B B1B B2B B3B B4B B5B B6B B
 
 xcore VDD VSS VDRV SP SN OUTP OUTN AP AN VCM VBP VBPC VBNC VBN P1 P1B P2 P2B P3 P3B P4 P4B lilcap_core
 
-* estimated wire loads of the core, until it is drawn
-* output to summing node adds to Cf twice in the gain, so it is kept below 3 fF
-xwsp SP VSS cparasitic c=15f
-xwsn SN VSS cparasitic c=15f
-xwop OUTP VSS cparasitic c=20f
-xwon OUTN VSS cparasitic c=20f
-xwap AP VSS cparasitic c=15f
-xwan AN VSS cparasitic c=15f
-xwfp OUTP SP cparasitic c=2f
-xwfn OUTN SN cparasitic c=2f
-
 * decides after phase 4 while TRIM is high
 xcomp VDRV VSS VDDD OUTP OUTN P4B TR COMP lilcap_comparator
 .ends lilcap_afe
