@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, and later by a second reading of the
-plan and the specification. Each row below is a case that broke the plan, the fix that the design carries, and the
+The plan was reviewed before design work by reading and hand calculation, later by a second reading of the
+plan and the specification, and then once more against the first whole circuit and its CI run (R12 to R24). Each row below is a case that broke the plan, the fix that the design carries, and the
 bench, figure or row that covers it. Rows marked open are on the pending list.
 
 .. list-table::
@@ -42,8 +42,8 @@ bench, figure or row that covers it. Rows marked open are on the pending list.
      - At 3.6 V the shifters, switch drivers, EXC driver, trim drivers and comparator would put 3.6 V across hv
        gates, above the 3.3 V rating.
      - serious
-     - A drive rail regulated to 3.1 V from VEXC feeds every gate driver; L of at least 0.6 um (NMOS) and 0.5 um
-       (PMOS) wherever a gate sees more than 3.0 V.
+     - A drive rail regulated from VEXC feeds every gate driver (2.8 V since R12); L of at least 0.6 um (NMOS) and
+       0.5 um (PMOS) wherever a gate sees more than 3.0 V.
      - drive_phase_margin row; powerup at ff_hot; the device-voltage row of the project (open, see pending)
    * - R5
      - The noise budget left out the OTA noise frozen at the end of the phase-1 reset, so the dynamic range is
@@ -101,8 +101,9 @@ bench, figure or row that covers it. Rows marked open are on the pending list.
      - Once the core is drawn, the gain and linearity benches would still simulate the schematic core with its
        estimated wire loads, so 15 fF between an output and its summing node (3% of gain) would go unseen.
      - serious
-     - Open: the core is not drawn yet. When it is, the whole-circuit benches take the extracted lilcap_core.
-     - pending list, under the drawn core
+     - The core is drawn, and every whole-circuit bench takes the extracted lilcap_core with the other blocks on
+       the schematic; the estimated wire loads are gone.
+     - ``parasitics = "c"`` on lilcap_core in the models configuration; gain, linearity and stability rows
    * - S2
      - A signed residual passes a lone upper limit however negative it is, so an uncancelled -500 fF case would
        print about -150 fF and pass; a signed model agreement has the same gap.
@@ -118,3 +119,78 @@ bench, figure or row that covers it. Rows marked open are on the pending list.
        at least one PH1 rise.
      - the project's row search_in_ngspice (cosim bench: two searches, DONE low between them); the logic bench
        around the model is not built yet (pending)
+   * - R12
+     - With the drive rail at 3.1 V and VDD = 3.0 V at ss_cold, the pass device is in dropout and the rail's loop has
+       no crossover, so drive_phase_margin cannot be measured there.
+     - serious
+     - VDRV = 1.4 x VEXC = 2.8 V (upper divider units 112 um instead of 155 um), 0.2 V of headroom at 3.0 V.
+       Every driver, switch, shifter, trim driver and the comparator was rerun on the new rail at ss_cold and ff_hot.
+     - drive_phase_margin at every corner; drive_rail block bench prints ``headroom_mv`` (VDD - VDRV); doc/crossings.rst
+   * - R13
+     - Saturated outputs in the first samples of a search put up to 3.44 V across the gates of the output switches,
+       and the device-voltage figure mixed that with drain-source voltages that the kit rates to breakdown.
+     - serious
+     - Output clamps in lilcap_ota (R20); the stress bench prints ``gate_max_v`` (largest gate-to-source or
+       gate-to-drain voltage) apart from ``drain_max_v``.
+     - the project's row gate_voltage (at most 3.3 V at tt, ss_cold, ff_hot); device_voltage stays pending
+   * - R14
+     - Whole CI took 46 minutes and 280 CPU minutes on 8 cores before layout, model and flow; every transient stepped
+       at most 10 ns.
+     - serious
+     - Edges on a grid that ngspice's breakpoints hit exactly, a step limit per bench, one sample per condition (R22).
+     - doc/cpu_time.rst, from the last whole run
+   * - R15
+     - ``export PDK ?= ihp-sg13g2`` kept another kit's PDK from the environment, and xschem's rc file reads it.
+     - serious
+     - The Makefile sets PDK unconditionally.
+     - ``make netlist`` with PDK set to another kit's name gives the same netlists
+   * - R16
+     - .ci/run only checked that its tools existed.
+     - minor
+     - .ci/run installs what Debian's packages provide (Icarus, make, patch) and KLayout's Python module, and stops
+       with a message for what no package here provides in the needed version.
+     - .ci/run
+   * - R17
+     - Each trim bit was one rectangle of its own size, so perimeter and corners could give non-binary steps.
+     - minor
+     - Bits of unit capacitors: bit k is 2^k units of 2.5 fF.
+     - trim_array block bench prints the largest and smallest code step at ss_cold (cap wcs) and ff_hot (cap bcs)
+   * - R18
+     - The offset before trim was printed at rest 0 alone, where it reads about 0 fF.
+     - minor
+     - The trim bench prints ``offset_before_ff`` at each of its rests, and the datasheet quotes -500, 0 and +500 fF.
+     - trim rows at rest -500, 0 and +500 fF
+   * - R19
+     - Gain over the MIM corners spreads by about -9% and +11%, because Cf is on chip and the sensor is not.
+     - minor
+     - Reported, as the specification asks.
+     - gain_mim_corners (stretch) at ss_cold and ff_hot; datasheet
+   * - R20
+     - At ff_hot, rest +500 fF, code 0, OUTP sits near 3.45 V through the gap, so the comparator's input pair has
+       more than 3.3 V from gate to source.
+     - serious
+     - Clamps on both outputs: a PMOS per output in its own n-well, gated one weak-inversion VGS below VDRV, holds the
+       output below about VDRV + 0.2 V, and an NMOS gated from VBNC holds it above about 0.4 V.
+     - gate_voltage row; stress bench runs a search at rest +500 fF after the supply ramp
+   * - R21
+     - A saturated OUTP above VDRV forward-biases the drains of the reset and Cg switches into their n-wells on VDRV.
+     - serious
+     - The clamp of R20 keeps the outputs below VDRV + 0.2 V. The stress bench prints the largest forward bias of any
+       source, drain or n-well junction once the supplies have settled (``junction_forward_v``), and that of the
+       supply ramp apart (``junction_forward_ramp_v``, reported).
+     - the project's row junction_forward (at most 0.3 V at tt, ss_cold, ff_hot)
+   * - R22
+     - The plan's sample counts came to about 730 samples, 300 to 490 CPU minutes.
+     - serious
+     - One measured sample per condition after one settling sample.
+     - doc/cpu_time.rst
+   * - R23
+     - With the core drawn but S_rst, S_cgo and S_cgi outside it, SP-AP and AP-OUTP couplings would go unseen.
+     - serious
+     - Those switches are drawn in lilcap_core; the couplings of each half are read from its extraction.
+     - the project's rows core_couplings_p and core_couplings_n (2 C(S-OUT) + C(S-A) + C(A-OUT) at most 6 fF)
+   * - R24
+     - The function measurement took whatever steps it found after DONE, so a missing step passed unseen.
+     - minor
+     - It fails unless the 0, +80 and -80 fF steps are each measured after DONE.
+     - tests/test_measure.py (a run with one step missing must fail)
