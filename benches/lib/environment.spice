@@ -7,11 +7,17 @@
 rvexc vexcs vexc 100
 cibias ibias 0 1p
 
+* edge times are whole numbers of 2^-40 s ticks (q rounds to 0.9 ps), so that every breakpoint is exact. With
+* decimal times a source's next breakpoint could come out a few ulps early. The source then took the PH4 rise at
+* 135 us for the end of the previous period, and the first step crossed the whole edge and stopped the run.
+.param tick=9.094947017729282e-13
+.func q(t) {floor(t/tick + 0.5)*tick}
+
 * four phases at the logic level, 4.6 us high in each 5 us slot, PH1 high at the start
-vph1 ph1s 0 pulse({vddd} 0 4.6u 2n 2n 15.396u 20u)
-vph2 ph2s 0 pulse(0 {vddd} 5u 2n 2n 4.598u 20u)
-vph3 ph3s 0 pulse(0 {vddd} 10u 2n 2n 4.598u 20u)
-vph4 ph4s 0 pulse(0 {vddd} 15u 2n 2n 4.598u 20u)
+vph1 ph1s 0 pulse({vddd} 0 {q(4.6u)} {q(2n)} {q(2n)} {q(15.396u)} {q(20u)})
+vph2 ph2s 0 pulse(0 {vddd} {q(5u)} {q(2n)} {q(2n)} {q(4.598u)} {q(20u)})
+vph3 ph3s 0 pulse(0 {vddd} {q(10u)} {q(2n)} {q(2n)} {q(4.598u)} {q(20u)})
+vph4 ph4s 0 pulse(0 {vddd} {q(15u)} {q(2n)} {q(2n)} {q(4.598u)} {q(20u)})
 rph1 ph1s ph1 1k
 rph2 ph2s ph2 1k
 rph3 ph3s ph3 1k
@@ -33,10 +39,10 @@ cexc exc 0 4p
 * filter input: 2 pF per side, sampled in phase 4 and emptied in phase 2
 vfdrv fdrv 0 2.8
 vfcm fcm 0 {vdd/2}
-vfs4 fs4s 0 pulse(0 2.8 15u 2n 2n 4.598u 20u)
-vfs4b fs4bs 0 pulse(2.8 0 15u 2n 2n 4.598u 20u)
-vfs2 fs2s 0 pulse(0 2.8 5u 2n 2n 4.598u 20u)
-vfs2b fs2bs 0 pulse(2.8 0 5u 2n 2n 4.598u 20u)
+vfs4 fs4s 0 pulse(0 2.8 {q(15u)} {q(2n)} {q(2n)} {q(4.598u)} {q(20u)})
+vfs4b fs4bs 0 pulse(2.8 0 {q(15u)} {q(2n)} {q(2n)} {q(4.598u)} {q(20u)})
+vfs2 fs2s 0 pulse(0 2.8 {q(5u)} {q(2n)} {q(2n)} {q(4.598u)} {q(20u)})
+vfs2b fs2bs 0 pulse(2.8 0 {q(5u)} {q(2n)} {q(2n)} {q(4.598u)} {q(20u)})
 rfs4 fs4s fs4 1k
 rfs4b fs4bs fs4b 1k
 rfs2 fs2s fs2 1k

@@ -1,6 +1,6 @@
 * DC-point fixture of the transient benches: ideal switches, closed for the operating point and open from 2 ns,
 * so that a run starts settled. 1 GH inductors in their place stopped ngspice with 'timestep too small'.
-vfixon fixon 0 pwl(0 1 1n 1 2n 0)
+vfixon fixon 0 pwl(0 1 {q(1n)} 1 {q(2n)} 0)
 .model fixture_switch sw(vt=0.5 vh=0 ron=1 roff=1e15)
 
 * CMFB node: the charge that the refresh gives Cc, on the common mode alone, since a source on each side would
