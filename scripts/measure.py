@@ -12,7 +12,10 @@ import numpy as np
 GAIN_MV_PER_FF = 16.0
 MEASURE_DELAY = 4.5e-6
 SETTLE_SAMPLES = 1
-AVERAGED_SAMPLES = 2
+AFTER_DONE_SAMPLES = 2
+REST_STEPS_FF = (0, 500)
+LINEARITY_STEPS_FF = tuple(range(-80, 81, 20))
+FUNCTION_STEPS_FF = (0, 80, -80)
 CM_TOLERANCE_MV = 50.0
 OUTPUT_TOLERANCE_MV = 32.0
 
@@ -82,20 +85,22 @@ def logic(record, name):
     return int(record[name] > record["v(vddd)"] / 2)
 
 
-def groups(records, key):
-    """(condition, records averaged) for each run of records with one condition: the first settles."""
-    found, start = [], 0
-    for index in range(1, len(records) + 1):
-        if index == len(records) or key(records[index]) != key(records[start]):
-            run = records[start:index]
-            if len(run) >= SETTLE_SAMPLES + AVERAGED_SAMPLES:
-                found.append((key(records[start]), run[SETTLE_SAMPLES:SETTLE_SAMPLES + AVERAGED_SAMPLES]))
-            start = index
+def measured(records):
+    """The records after the settling sample at the start of the run."""
+    if len(records) <= SETTLE_SAMPLES:
+        raise MeasureError("the run ends inside its settling sample")
+    return records[SETTLE_SAMPLES:]
+
+
+def runs(records, key):
+    """(condition, record) for each run of records with one condition, the run's last record standing for it."""
+    found = []
+    for record in records:
+        if found and found[-1][0] == key(record):
+            found[-1] = (key(record), record)
+        else:
+            found.append((key(record), record))
     return found
-
-
-def mean_output(run):
-    return float(np.mean([record["out_mv"] for record in run]))
 
 
 def condition(record):
@@ -117,31 +122,34 @@ def signed_code(code):
 
 
 def gain(records):
-    """mV/fF for each rest difference, from the +80 and -80 fF steps, in order of appearance."""
+    """mV/fF at each rest difference of the plan, from its +80 and -80 fF samples."""
     steps = {}
-    for (rest, dc, _, _), run in groups(records, condition):
-        steps.setdefault(rest, {})[dc] = mean_output(run)
+    for (rest, dc, _, _), record in runs(measured(records), condition):
+        steps.setdefault(rest, {})[dc] = record["out_mv"]
     found = []
-    for rest, by_step in steps.items():
-        if 80 in by_step and -80 in by_step:
-            found.append((rest, (by_step[80] - by_step[-80]) / 160.0))
-    if not found:
-        raise MeasureError("no rest difference has settled +80 and -80 fF steps")
+    for rest in REST_STEPS_FF:
+        by_step = steps.get(rest, {})
+        missing = [dc for dc in (80, -80) if dc not in by_step]
+        if missing:
+            raise MeasureError(f"no sample at rest {rest} fF with {', '.join(f'{dc:+d}' for dc in missing)} fF")
+        found.append((rest, (by_step[80] - by_step[-80]) / 160.0))
     return found
 
 
 def nonlinearity(records):
-    """Largest deviation from the least-squares line, in % of the fitted span."""
-    points = sorted((dc, mean_output(run)) for (rest, dc, _, _), run in groups(records, condition) if rest == 0)
-    if len(points) < 3:
-        raise MeasureError(f"only {len(points)} settled points at rest 0")
-    steps, outputs = np.array(points).T
+    """Largest deviation from the least-squares line over the nine points, in % of the fitted span."""
+    points = {dc: record["out_mv"] for (rest, dc, _, _), record in runs(measured(records), condition) if rest == 0}
+    missing = [dc for dc in LINEARITY_STEPS_FF if dc not in points]
+    if missing:
+        raise MeasureError(f"no sample at rest 0 for {', '.join(f'{dc:+d}' for dc in missing)} fF")
+    steps = np.array(LINEARITY_STEPS_FF, dtype=float)
+    outputs = np.array([points[dc] for dc in LINEARITY_STEPS_FF])
     slope, intercept = np.polyfit(steps, outputs, 1)
     fitted = slope * steps + intercept
     span = abs(fitted[-1] - fitted[0])
     if span == 0:
         raise MeasureError("the fitted line is flat")
-    return float(np.max(np.abs(outputs - fitted)) / span * 100), len(points)
+    return float(np.max(np.abs(outputs - fitted)) / span * 100), len(steps)
 
 
 def done_index(records):
@@ -152,25 +160,28 @@ def done_index(records):
 
 
 def offsets(records):
-    """Offset before trim (code 0, TRIM low) and the two samples after DONE, in fF at the nominal gain."""
-    before = [run for (rest, dc, code, trim), run in groups(records, condition) if code == 0 and not trim and dc == 0]
+    """Offset before trim (code 0, TRIM low, before the search) and in the samples after DONE, in fF at 16 mV/fF."""
     first = done_index(records)
-    after = [record for record in records if record["index"] >= first][:AVERAGED_SAMPLES]
+    before = [record for record in measured(records)
+              if record["index"] < first and code_in(record) == 0 and not logic(record, "v(trim)")
+              and round(record["v(dc)"]) == 0]
+    after = [record for record in records if record["index"] >= first][:AFTER_DONE_SAMPLES]
     if not before:
-        raise MeasureError("no settled sample at code 0 before the trim")
-    if len(after) < AVERAGED_SAMPLES:
+        raise MeasureError("no sample at code 0 with TRIM low before the search")
+    if len(after) < AFTER_DONE_SAMPLES:
         raise MeasureError("the run ends too soon after DONE")
-    return mean_output(before[0]) / GAIN_MV_PER_FF, [record["out_mv"] / GAIN_MV_PER_FF for record in after], after
+    return before[-1]["out_mv"] / GAIN_MV_PER_FF, [record["out_mv"] / GAIN_MV_PER_FF for record in after], after
 
 
 def step_errors(records):
-    """After DONE, the deviation of each settled step from 16 mV/fF, in fF."""
+    """After DONE, the deviation of the 0, +80 and -80 fF samples from 16 mV/fF, in fF, in that order."""
     first = done_index(records)
-    later = [record for record in records if record["index"] > first]
-    found = [(dc, mean_output(run) / GAIN_MV_PER_FF - dc) for (rest, dc, _, _), run in groups(later, condition)]
-    if not found:
-        raise MeasureError("no settled step after DONE")
-    return found
+    later = [record for record in records if record["index"] > first and not logic(record, "v(trim)")]
+    found = {dc: record["out_mv"] / GAIN_MV_PER_FF - dc for (_, dc, _, _), record in runs(later, condition)}
+    missing = [dc for dc in FUNCTION_STEPS_FF if dc not in found]
+    if missing:
+        raise MeasureError(f"no sample after DONE at {', '.join(f'{dc:+d}' for dc in missing)} fF")
+    return [(dc, found[dc]) for dc in FUNCTION_STEPS_FF]
 
 
 def settle_time(records, time_zero=0.0):
@@ -196,7 +207,7 @@ def report(bench, records):
     """The lines 'name = value' that signoff reads."""
     lines = []
     if bench != "powerup":
-        lines.append(f"cm_error_mv = {cm_error_mv(records[0]):.4g}")
+        lines.append(f"cm_error_mv = {cm_error_mv(measured(records)[0]):.4g}")
     if bench == "gain":
         for rest, value in gain(records):
             lines.append(f"gain_mv_per_ff = {value:.6g}")
