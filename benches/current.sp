@@ -1,4 +1,4 @@
-lilcap current: VDD current in normal operation, averaged over four samples after two
+lilcap current: VDD current in normal operation, averaged over one sample after one that settles
 .include lib/environment.spice
 .include lib/supplies.spice
 .include lib/fixture.spice
@@ -8,13 +8,13 @@ vrest rest 0 0
 vdc dc 0 0
 vtrim trim 0 0
 * reset pulsed low, since a level that starts low gives the logic no edge
-vrstn rstns 0 pwl(0 {vddd} 0.5u {vddd} 0.502u 0 1.5u 0 1.502u {vddd})
+vrstn rstns 0 pwl(0 {vddd} {q(0.5u)} {vddd} {q(0.502u)} 0 {q(1.5u)} 0 {q(1.502u)} {vddd})
 rrstn rstns rst_n 1k
 
 .control
 save i(vvdd) v(outp) v(outn)
-tran 10n 120u
-meas tran idd avg i(vvdd) from=40u to=120u
+tran 100n 40u 0 500n
+meas tran idd avg i(vvdd) from=20u to=40u
 let idd_ua = -idd*1e6
 print idd_ua
 rusage

@@ -1,4 +1,4 @@
-lilcap powerup: supplies, bias and VEXC ramp from 0 in 10 us, no DC-point fixture; 12 samples of 20 us
+lilcap powerup: supplies, bias and VEXC ramp from 0 in 10 us, no DC-point fixture; 8 samples of 20 us
 .include lib/environment.spice
 .include lib/ramp.spice
 .include lib/code_zero.spice
@@ -13,7 +13,7 @@ vtrim trim 0 0
 .control
 save v(outp) v(outn) v(ph4) v(vddd) v(rest) v(dc) v(trim) v(done) v(xdut.vcm) v(xdut.vdrv) v(code_in0)
 + v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(code_out5) v(code_out6) v(code_out7) v(code_out8)
-tran 10n 240u
+tran 100n 160u 0 500n
 set wr_singlescale
 set wr_vecnames
 wrdata samples.txt v(outp) v(outn) v(ph4) v(vddd) v(rest) v(dc) v(trim) v(done) v(xdut.vcm) v(xdut.vdrv)
