@@ -74,7 +74,7 @@ bench, figure or row that covers it. Rows marked open are on the pending list.
    * - R9
      - The trim bench's 14 samples did not fit its own settle-and-measure rule.
      - minor
-     - 15 samples: one to settle, two at code 0, ten edges of search, two after DONE.
+     - 13 samples: one to settle, one at code 0 with TRIM low, nine of search, two after DONE.
      - trim bench prints ``done_sample``; the figures file lists every sample
    * - R10
      - The CPU estimate of 5 s a sample was about twice too low.
