@@ -3,11 +3,13 @@ import re
 import sys
 from pathlib import Path
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*")
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkgt])?[a-z]*")
 
 # summing node, output and Cg plate A of each half
 HALVES = {"p": ("SP", "OUTP", "AP"), "n": ("SN", "OUTN", "AN")}
+# plate A's charge to any net but these goes into Cf with that of Cg, since these move with it or count in the sums
+MOVING = {"SP", "SN", "OUTP", "OUTN", "AP", "AN"}
 
 
 def value(text):
@@ -49,8 +51,14 @@ def read(path):
     return pairs, nets
 
 
+def fixed(pairs, net):
+    """Wiring capacitance from a net to every net outside MOVING, in F."""
+    return sum(farads for pair, farads in pairs.items() if net in pair and not (pair - {net}) <= MOVING)
+
+
 def couplings(path):
-    """The couplings of each half that add to Cf, and their weighted sum 2 C(S,OUT) + C(S,A) + C(A,OUT), in fF."""
+    """The couplings of each half that add to Cf, their weighted sum 2 C(S,OUT) + C(S,A) + C(A,OUT), and plate A
+    to the fixed nets, in fF."""
     pairs, nets = read(path)
     found = {}
     for half, (summing, output, plate) in HALVES.items():
@@ -62,11 +70,14 @@ def couplings(path):
             between[a, b] = pairs.get(frozenset((a, b)), 0.0) * 1e15
             found[f"{a.lower()}_{b.lower()}_ff"] = between[a, b]
         found[f"{half}_sum_ff"] = 2 * between[summing, output] + between[summing, plate] + between[plate, output]
+    for _, _, plate in HALVES.values():
+        found[f"{plate.lower()}_fixed_ff"] = fixed(pairs, plate) * 1e15
     return found
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Couplings between summing node, output and Cg plate A")
+    parser = argparse.ArgumentParser(
+        description="Couplings between summing node, output and Cg plate A, and plate A to the fixed nets")
     parser.add_argument("netlist", nargs="?", default="build/extracted/lilcap_core.spice")
     parser.add_argument("--max", type=float, help="fail if either half's weighted sum exceeds this, in fF")
     args = parser.parse_args(argv)

@@ -37,6 +37,26 @@ class Couplings(unittest.TestCase):
             self.assertAlmostEqual(found["p_sum_ff"], 4.15)
             self.assertEqual(couplings.main([str(path), "--max", "4.2"]), 1)
 
+    def test_plate_a_to_fixed_nets(self):
+        found = couplings.couplings(CASE)
+        self.assertAlmostEqual(found["ap_fixed_ff"], 21.5)
+        self.assertAlmostEqual(found["an_fixed_ff"], 12.5)
+
+    def test_plate_a_halves_in_both_orders(self):
+        with tempfile.TemporaryDirectory() as folder:
+            found = couplings.couplings(swapped(folder))
+        self.assertAlmostEqual(found["ap_fixed_ff"], 12.5)
+        self.assertAlmostEqual(found["an_fixed_ff"], 21.5)
+
+    def test_plate_a_missing_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for plate in ("AP", "AN"):
+                path = Path(folder) / f"no_{plate}.spice"
+                path.write_text(CASE.read_text().replace(plate, "X" + plate))
+                with self.assertRaises(ValueError):
+                    couplings.couplings(path)
+                self.assertEqual(couplings.main([str(path)]), 2)
+
     def test_missing_file_fails(self):
         with self.assertRaises(OSError):
             couplings.couplings("tests/cases/no_such_netlist.spice")
