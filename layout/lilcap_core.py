@@ -169,6 +169,11 @@ ROWS = len(ARRAY)
 COLUMNS = len(ARRAY[0].split())
 WIDTH = COLUMNS * PITCH - (PITCH - PLATE)
 MIDDLE_ROW = ROWS // 2
+# in each pair of Cg rows the plate-A chain of a half runs through its units of one row, and its units of the other
+# row join the unit beside them across the gap. AP takes the inner rows, where its longer chains get the shorter riser
+CHAIN_ROWS = {"P": (2, ROWS - 3), "N": (1, ROWS - 2)}
+# plate-A Vmim from the MIM edge, each 0.36 um inside it and 0.42 um from the next
+PLATE_VIAS = (0.57, 1.41)
 
 
 def kind(column, row):
@@ -184,7 +189,11 @@ def mim(x, y, vias, unit=UNIT):
     rect("Metal5", x, y, x + unit + 1.2, y + unit + 1.2)
     rect("MIM", x + 0.6, y + 0.6, x + 0.6 + unit, y + 0.6 + unit)
     for vx, vy in vias:
-        rect("Vmim", x + vx - 0.21, y + vy - 0.21, x + vx + 0.21, y + vy + 0.21)
+        vmim(x + vx, y + vy)
+
+
+def vmim(x, y):
+    rect("Vmim", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
 
 
 def centre_patch(x, y, unit=UNIT):
@@ -212,14 +221,49 @@ def dummy(x, y, side, unit=UNIT, along=3.0):
     via_at("Metal5", "TopMetal1", x + vx, y + vy)
 
 
+def chain_row(half, row):
+    """The row whose units carry the plate-A chain of a half, in the pair of Cg rows that holds a row."""
+    return CHAIN_ROWS[half][0 if row < MIDDLE_ROW else 1]
+
+
+def chain_y(half, row):
+    """Height of that chain. It runs 1.5 um off the unit centre, away from the middle row, so that the inner
+    chains stay beyond Magic's 8 um side halo from the Cf row and the summing-node tracks."""
+    row = chain_row(half, row)
+    return row * ROW_PITCH + CENTRE + (1.5 if row > MIDDLE_ROW else -1.5)
+
+
+def partner(row):
+    """The other row of a pair of Cg rows."""
+    return {1: 2, 2: 1, ROWS - 3: ROWS - 2, ROWS - 2: ROWS - 3}[row]
+
+
+def chains():
+    """Each plate-A chain from its switches outward, {(half, chain height): [(column, near gap, far gap)]}. A unit
+    of the chain row lands in the column gap toward the switches and, unless it ends the chain, in the gap beyond,
+    its own top plate carrying the chain between the two; neighbours of one half share the gap between them."""
+    found = {}
+    for row in range(1, ROWS - 1):
+        for half in "PN":
+            if row == MIDDLE_ROW or chain_row(half, row) != row:
+                continue
+            columns = [column for column in range(COLUMNS) if kind(column, row) in ("G" if half == "P" else "g")]
+            columns.sort(reverse=half == "N")
+            stops = []
+            for index, column in enumerate(columns):
+                near, far = gap_centre(column - 1), gap_centre(column)
+                if half == "N":
+                    near, far = far, near
+                stops.append((column, near, far if index < len(columns) - 1 else None))
+            found[half, chain_y(half, row)] = stops
+    return found
+
+
 def main_array():
     c = CENTRE
-    # the two plate-A buses of a ring row lie 9 um apart, since their coupling adds to Cg in the differential gain
-    bus = {"top": {"AN": (ROWS - 1) * ROW_PITCH + 1.5, "AP": (ROWS - 1) * ROW_PITCH + 12.5},
-           "bottom": {"AN": PLATE - 1.5, "AP": PLATE - 12.5}}
     middle = MIDDLE_ROW * ROW_PITCH
-    reach = {}
     track = {"SP": middle + c + 4.5, "SN": middle + c - 4.5, "OUTP": middle + c - 3.5, "OUTN": middle + c + 3.5}
+    landings = chains()
     for row in range(ROWS):
         for column in range(COLUMNS):
             x, y = unit_origin(column, row)
@@ -228,25 +272,38 @@ def main_array():
                 side = "top" if row == ROWS - 1 else "bottom" if row == 0 else "left" if column == 0 else "right"
                 dummy(x, y, side, along=PLATE - 3.0 if side in ("top", "bottom") else 3.0)
                 continue
-            centre_patch(x, y)
             half = "P" if unit in "FG" else "N"
             if unit in "Ff":
                 # top plate up to its summing-node track from a via in the middle of the unit, where the via has
                 # no fringe to the rim of the bottom plate; bottom plate down to its output track
+                centre_patch(x, y)
                 via_at("TopMetal1", "TopMetal2", x + c, y + c)
                 rect("TopMetal2", x + c - 1.0, y + c, x + c + 1.0, track["S" + half])
                 via("Metal4", "Metal5", x + c - 3, track["OUT" + half] - 0.5, x + c + 3, track["OUT" + half] + 0.5)
-            else:
-                via("Metal4", "Metal5", x + c - 3, y + c - 0.5, x + c + 3, y + c + 0.5)
-                # plate A runs on TopMetal1 along its column to the bus over the ring row beyond; the inner unit
-                # of the pair takes its own strap, offset so that it passes clear of the outer unit's plate
-                side = "top" if row > MIDDLE_ROW else "bottom"
-                far = bus[side]["A" + half]
-                strap = c if row in (1, ROWS - 2) else c - 4.4
-                rect("TopMetal1", x + strap - 0.82, y + c - 0.82, x + c, y + c + 0.82)
-                rect("TopMetal1", x + strap - 0.82, y + c, x + strap + 0.82, far)
-                via_at("TopMetal1", "TopMetal2", x + strap, far)
-                reach.setdefault((side, half), []).append(x + strap)
+                continue
+            via("Metal4", "Metal5", x + c - 3, y + c - 0.5, x + c + 3, y + c + 0.5)
+            if chain_row(half, row) == row:
+                # a TopMetal1 tab from each landing gap to two Vmim inside the plate
+                level = chain_y(half, row)
+                _, near, far = next(stop for stop in landings[half, level] if stop[0] == column)
+                spots = []
+                for gap in (near, far) if far else (near,):
+                    inward = 1 if gap < x + c else -1
+                    edge = x + c - inward * UNIT / 2
+                    spots += [(edge + inward * step - x, level - y) for step in PLATE_VIAS]
+                    end = edge + inward * (PLATE_VIAS[-1] + 0.63)
+                    rect("TopMetal1", min(gap, end), level - 0.82, max(gap, end), level + 0.82)
+                mim(x, y, spots)
+                continue
+            # the bridge over the gap to the unit of the chain row, two Vmim on each side
+            toward = 1 if partner(row) > row else -1
+            edge = y + c + toward * UNIT / 2
+            other = edge + toward * (ROW_PITCH - UNIT)
+            mim(x, y, [(c, edge - toward * step - y) for step in PLATE_VIAS])
+            for step in PLATE_VIAS:
+                vmim(x + c, other + toward * step)
+            ends = (edge - toward * (PLATE_VIAS[-1] + 0.63), other + toward * (PLATE_VIAS[-1] + 0.63))
+            rect("TopMetal1", x + c - 0.82, min(ends), x + c + 0.82, max(ends))
 
     # dummy ring, one Metal5 sheet
     top_edge = (ROWS - 1) * ROW_PITCH
@@ -255,10 +312,24 @@ def main_array():
     rect("Metal5", 0, 0, PLATE, top_edge + PLATE)
     rect("Metal5", WIDTH - PLATE, 0, WIDTH, top_edge + PLATE)
 
-    # plate A buses over the ring rows, summing-node tracks on TopMetal2, output and VCM tracks on Metal4
-    for side, ys in bus.items():
-        rect("TopMetal2", X_A - 1, ys["AP"] - 1, max(reach[side, "P"]) + 1, ys["AP"] + 1)
-        rect("TopMetal2", min(reach[side, "N"]) - 1, ys["AN"] - 1, mirror(X_A) + 1, ys["AN"] + 1)
+    # plate-A chains on TopMetal2, landing in the column gaps
+    # over a MIM, Magic reads about 0.3 fF from a TopVia2 to the bottom plate, so no landing lies on a plate
+    for (half, level), stops in landings.items():
+        last = X_A if half == "P" else mirror(X_A)
+        for gap in sorted({gap for stop in stops for gap in stop[1:] if gap}):
+            via_at("TopMetal1", "TopMetal2", gap, level)
+        for _, near, far in stops:
+            if near != last:
+                rect("TopMetal2", min(last, near) - 1, level - 1, max(last, near) + 1, level + 1)
+            last = far
+
+    # at the switches, the riser that joins the two chains of a half
+    for half in "PN":
+        levels = [level for name, level in landings if name == half]
+        end = X_A if half == "P" else mirror(X_A)
+        rect("TopMetal2", end - 1, min(levels) - 1, end + 1, max(levels) + 1)
+
+    # summing-node tracks on TopMetal2, output and VCM tracks on Metal4
     rect("TopMetal2", X_S, track["SP"] - 1, column_centre(8) + 1, track["SP"] + 1)
     rect("TopMetal2", column_centre(2) - 1, track["SN"] - 1, mirror(X_S), track["SN"] + 1)
     rect("Metal4", -0.6, track["OUTP"] - 0.5, column_centre(8) + 3, track["OUTP"] + 0.5)
@@ -359,7 +430,7 @@ def switch_column():
     rect("Metal2", X_VSS - 0.2, bottom - 3.0, X_PTAP + 0.8, bottom - 2.4)
     via_at("Metal2", "Metal3", X_VSS, bottom - 2.7, 0.4, 0.6)
 
-    # verticals: control lines, supplies, the output down to the amplifier, plate A joining its two buses
+    # verticals: control lines, supplies, the output down to the amplifier
     for name in LINES:
         rect("Metal3", line_x(name) - 0.13, line_y(name) - 0.15, line_x(name) + 0.13, reach[name])
         via_at("Metal2", "Metal3", line_x(name), line_y(name), 0.26, 0.26, lone=False)
@@ -368,7 +439,6 @@ def switch_column():
     rect("Metal3", X_OUT - 0.2, Y_OUT_LINK - 0.5, X_OUT + 0.2, SWITCHES[1][1] + 1.6)
     via_at("Metal3", "Metal4", X_OUT, Y_OUT_LINK, 0.4, 1.0)
     rect("Metal4", X_S - 0.2, Y_MIDDLE - 5.0, X_S + 0.2, top_row - 0.4)
-    rect("TopMetal2", X_A - 1.0, 0.5, X_A + 1.0, (ROWS - 1) * ROW_PITCH + 13.5)
 
 
 # amplifier, below the array and mirrored about its centre line
@@ -675,7 +745,8 @@ PORTS = [  # name, layer, x, y
     ("VDD", "Metal1", XC, YB + 9.5), ("VSS", "Metal2", XC, Y_VSS), ("VDRV", "Metal2", XC, line_y("VDRV")),
     ("SP", "Metal3", gap_centre(2), -3.8), ("SN", "Metal3", gap_centre(4), -3.8),
     ("OUTP", "Metal3", X_OUT, 0.0), ("OUTN", "Metal3", mirror(X_OUT), 0.0),
-    ("AP", "TopMetal2", X_A, 30.0), ("AN", "TopMetal2", mirror(X_A), 30.0), ("VCM", "Metal3", column_centre(0), -10.0),
+    ("AP", "TopMetal2", X_A, Y_MIDDLE), ("AN", "TopMetal2", mirror(X_A), Y_MIDDLE),
+    ("VCM", "Metal3", column_centre(0), -10.0),
     ("VBP", "Metal1", XC, YB - 0.33), ("VBPC", "Metal1", XC, YB - 0.83), ("VBNC", "Metal1", XC, YC + 6.33),
     ("VBN", "Metal1", place(ROW_N, "bias", 1) + 3.6, YC + 1.33),
 ] + [(name, "Metal2", XC, line_y(name)) for name in LINES if name != "VDRV"]
