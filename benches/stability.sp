@@ -165,6 +165,8 @@ alter vp3 dc = 0
 alter vp3b dc = 2.8
 alter vp4 dc = 2.8
 alter vp4b dc = 0
+* the step stops at its first point at IBIAS, with the fixture inductors in place, unless reltol is tightened
+option reltol=1e-4
 tran 1n 4u
 let vd = v(outp) - v(outn)
 meas tran v_before find vd at=1.99u
