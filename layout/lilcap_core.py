@@ -381,10 +381,14 @@ SWITCHES = [  # name, row, gate, inverse gate, net of the band above the devices
     ("rst3", Y_MIDDLE - 3.23, "P3", "P3B", "S", "OUT"),
     ("cgo", Y_MIDDLE - 8.83, "P2", "P2B", "A", "OUT"),
 ]
-LINES = ["P1", "P1B", "P2", "P2B", "P3", "P3B", "P4", "P4B", "VDRV"]
-X_A, X_LINES, X_NTAP, X_PMOS, X_NMOS, X_PTAP, X_OUT, X_S = -19.0, -17.2, -12.3, -10.4, -7.6, -5.7, -4.5, -1.2
+# a VSS shield between every two control lines: unshielded, neighbours coupled 70 fF and a fast edge kicked
+# the line beside it 0.4 V past its rail
+SIGNALS = ["P1", "P1B", "P2", "P2B", "P3", "P3B", "P4", "P4B"]
+LINES = [name for index, signal in enumerate(SIGNALS) for name in (signal, f"shield{index}")][:-1] + ["VDRV"]
+SHIELDS = [name for name in LINES if name.startswith("shield")]
+X_A, X_LINES, X_NTAP, X_PMOS, X_NMOS, X_PTAP, X_OUT, X_S = -22.5, -20.7, -12.3, -10.4, -7.6, -5.7, -4.5, -1.2
 X_VSS = -7.5
-Y_CAPS, Y_DEV, Y_BUS, Y_VSS = -48.5, -54.5, -62.0, -63.5
+Y_CAPS, Y_DEV, Y_BUS, Y_VSS = -48.5, -54.5, -66.2, -67.7
 
 
 def line_x(name):
@@ -431,9 +435,14 @@ def switch_column():
     via_at("Metal2", "Metal3", X_VSS, bottom - 2.7, 0.4, 0.6)
 
     # verticals: control lines, supplies, the output down to the amplifier
+    for name in SHIELDS:
+        reach[name] = top_row + 3.6
     for name in LINES:
-        rect("Metal3", line_x(name) - 0.13, line_y(name) - 0.15, line_x(name) + 0.13, reach[name])
+        low = Y_VSS if name in SHIELDS else line_y(name) - 0.15
+        rect("Metal3", line_x(name) - 0.13, low, line_x(name) + 0.13, reach[name])
         via_at("Metal2", "Metal3", line_x(name), line_y(name), 0.26, 0.26, lone=False)
+        if name in SHIELDS:
+            via_at("Metal2", "Metal3", line_x(name), Y_VSS, 0.26, 0.26, lone=False)
     rect("Metal3", X_VSS - 0.2, Y_VSS, X_VSS + 0.2, bottom - 2.4)
     via_at("Metal2", "Metal3", X_VSS, Y_VSS, 0.4, 1.0)
     rect("Metal3", X_OUT - 0.2, Y_OUT_LINK - 0.5, X_OUT + 0.2, SWITCHES[1][1] + 1.6)
@@ -733,6 +742,7 @@ def control_bus():
     for name in LINES:
         rect("Metal2", X_LINES - 0.2, line_y(name) - 0.15, mirror(X_LINES) + 0.2, line_y(name) + 0.15)
     rect("Metal2", X_VSS - 0.3, Y_VSS - 0.5, mirror(X_VSS) + 0.3, Y_VSS + 0.5)
+    rect("Metal2", X_LINES - 0.3, Y_VSS - 0.25, mirror(X_LINES) + 0.3, Y_VSS + 0.25)
     via_at("Metal2", "Metal3", 2.0, Y_VSS, 0.4, 1.0)
     # VDRV up to the clamp reference's well
     x_vdrv = place(ROW_P, "reference", 1) + 1.24
@@ -749,7 +759,7 @@ PORTS = [  # name, layer, x, y
     ("VCM", "Metal3", column_centre(0), -10.0),
     ("VBP", "Metal1", XC, YB - 0.33), ("VBPC", "Metal1", XC, YB - 0.83), ("VBNC", "Metal1", XC, YC + 6.33),
     ("VBN", "Metal1", place(ROW_N, "bias", 1) + 3.6, YC + 1.33),
-] + [(name, "Metal2", XC, line_y(name)) for name in LINES if name != "VDRV"]
+] + [(name, "Metal2", XC, line_y(name)) for name in SIGNALS]
 
 
 def main():

@@ -16,6 +16,8 @@ import numpy as np
 from scripts.deck import DeckError, expand, logical_lines
 
 HV_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+# the kit's own subcircuits, which hold no hv MOS; any other unknown instance is an error
+KIT_PARTS = ("cap_cmim", "rhigh", "rppd", "rsil", "cparasitic", "sg13_lv_nmos", "sg13_lv_pmos")
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -63,9 +65,25 @@ def devices(subcircuits, top):
                 if len(ports) != len(local):
                     raise StressError(f"{prefix}{name}: {len(local)} nodes for the {len(ports)} ports of {model}")
                 walk(body, f"{prefix}{name}.", {port.lower(): node for port, node in zip(ports, local)})
+            elif model not in KIT_PARTS:
+                raise StressError(f"{prefix}{name}: no subcircuit {model}")
 
     walk(top, "", {})
     return found
+
+
+def without(text, names):
+    """The deck's text less the subcircuits that the netlist defines, as signoff drops a deck's own copies."""
+    out, skipping = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            skipping = True
+        if not skipping:
+            out.append(line)
+        if skipping and words and words[0].lower() == ".ends":
+            skipping = False
+    return "\n".join(out)
 
 
 def read_raw(path):
@@ -173,7 +191,9 @@ def main(arguments):
         if not marker:
             raise StressError(f"{deck} has no '* stress: settled TIME' line")
         settled = seconds(marker[1])
-        found = devices(*parse(Path(netlist).read_text() + "\n" + text))
+        cells = Path(netlist).read_text()
+        text = without(text, set(parse(cells)[0]))
+        found = devices(*parse(cells + "\n" + text))
         run = Path(folder) / "stress.sp"
         run.write_text(deck_text(text, header, netlist, found, stop.groups(), folder))
         done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)

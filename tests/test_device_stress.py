@@ -8,6 +8,9 @@ import numpy as np
 from scripts import device_stress
 
 NETLIST = """
+.subckt sg13g2_buf_1 X A VDD VSS
+xn1 X A VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends
 .subckt pair a b g vss
 xm1 a g mid vss sg13_hv_nmos w=1u l=1u
 xm2 mid g b vss sg13_hv_pmos w=1u l=1u
@@ -36,6 +39,16 @@ class Flatten(unittest.TestCase):
         found = device_stress.devices(*device_stress.parse(NETLIST))
         self.assertEqual(found, [("x1.xp1.xm1", "sg13_hv_nmos", ["n1", "ctl", "x1.xp1.mid", "0"]),
                                  ("x1.xp1.xm2", "sg13_hv_pmos", ["x1.xp1.mid", "ctl", "n2", "0"])])
+
+    def test_unknown_subcircuit(self):
+        with self.assertRaises(device_stress.StressError):
+            device_stress.devices(*device_stress.parse(NETLIST.replace("xp1 in out en vss pair", "xp1 in out en vss pear")))
+
+    def test_netlist_copy_wins_over_the_deck(self):
+        deck = ".subckt pair a b g vss\nxm9 a g b vss sg13_hv_nmos w=1u l=1u\n.ends\nx2 n3 n4 c 0 pair\n.end"
+        kept = device_stress.without(deck, {"pair"})
+        self.assertNotIn("xm9", kept)
+        self.assertIn("x2 n3 n4 c 0 pair", kept)
 
     def test_wrong_port_count(self):
         with self.assertRaises(device_stress.StressError):
