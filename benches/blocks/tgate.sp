@@ -16,6 +16,12 @@ vhigh higha 0 2.14
 vhighb highb 0 2.13
 xhigh higha highb drv vss drv vss lilcap_tgate
 
+* on resistance over the held output range at both supply limits, VCM +- 0.64 V from 1.5 and 1.8 V
+vsweep sweepa 0 1.5
+esweep sweepb sweepc sweepa 0 1
+vsweepc sweepc 0 -0.01
+xsweep sweepa sweepb drv vss drv vss lilcap_tgate
+
 * charge injection into 1 pF, gates opened with the level shifter's 10 ns edges
 ven en 0 pulse(0 {vdrv} 100n 10n 10n 400n 1u)
 venb enb 0 pulse({vdrv} 0 100n 10n 10n 400n 1u)
@@ -35,6 +41,12 @@ let ron_0v86_kohm = 0.01/i(vlowb)/1e3
 let ron_1v5_kohm = 0.01/i(vmidb)/1e3
 let ron_2v14_kohm = 0.01/i(vhighb)/1e3
 print ron_0v86_kohm ron_1v5_kohm ron_2v14_kohm
+
+dc vsweep 0.86 2.44 0.01
+let ron = 0.01/i(esweep)/1e3
+meas dc ron_max_kohm max ron
+meas dc ron_max_at_v max_at ron
+print ron_max_kohm ron_max_at_v
 
 tran 0.5n 1u
 meas tran vlow_on find v(holdlow) at=450n

@@ -61,54 +61,82 @@ xdut in exc excb sel selb b0 b1 b2 b3 b4 b5 b6 b7 b0b b1b b2b b3b b4b b5b b6b b7
 
 .control
 set settle_ns = 0
-foreach sel 1 0
-  alterparam sel=$sel
-  foreach code 0 1 2 128 255
-    alterparam code=$code
+set charges = ( )
+foreach code 0 1 2 4 8 16 32 64 128 255
+  alterparam code=$code
+  foreach sel 1 0
+    alterparam sel=$sel
     reset
     tran 0.1n 2u
     meas tran qstart find v(charge) at=50n
     meas tran qend find v(charge) at=1.05u
     let ceq = (qend - qstart)*500
     echo ceq_code{$code}_sel{$sel} = $&ceq
-    if $code eq 0
-      set zero = "$&ceq"
+    if $sel eq 1
+      set selected = "$&ceq"
+    end
+
+    * largest bit and the shared node within 1 mV, after each edge, at the full code
+    if $code eq 255
+      let bottom = v(xdut.bot7)
+      let shared = v(xdut.drv)
+      meas tran bottom_high find bottom at=1.05u
+      meas tran bottom_low find bottom at=1.95u
+      meas tran shared_high find shared at=1.05u
+      let bottom_error = abs(bottom - bottom_high)
+      let shared_error = abs(shared - shared_high)
+      meas tran tbottom when bottom_error=1m fall=last from=50n to=1.05u
+      meas tran tshared when shared_error=1m fall=last from=50n to=1.05u
+      let bottom_error = abs(bottom - bottom_low)
+      meas tran tfall when bottom_error=1m fall=last from=1.05u to=2u
+      let settle = (tbottom - 100n)*1e9
+      if (tshared - 100n)*1e9 gt settle
+        let settle = (tshared - 100n)*1e9
+      end
+      if (tfall - 1.1u)*1e9 gt settle
+        let settle = (tfall - 1.1u)*1e9
+      end
+      echo settle_sel{$sel}_ns = $&settle
+      if settle gt $settle_ns
+        set settle_ns = "$&settle"
+      end
     end
   end
 
-  * one trim step of this array, from the full code
-  let lsb = abs(ceq - $zero)/255
-  echo lsb_sel{$sel}_ff = $&lsb
-  set lsb{$sel} = "$&lsb"
-
-  * largest bit and the shared node within 1 mV, after each edge
-  let bottom = v(xdut.bot7)
-  let shared = v(xdut.drv)
-  meas tran bottom_high find bottom at=1.05u
-  meas tran bottom_low find bottom at=1.95u
-  meas tran shared_high find shared at=1.05u
-  let bottom_error = abs(bottom - bottom_high)
-  let shared_error = abs(shared - shared_high)
-  meas tran tbottom when bottom_error=1m fall=last from=50n to=1.05u
-  meas tran tshared when shared_error=1m fall=last from=50n to=1.05u
-  let bottom_error = abs(bottom - bottom_low)
-  meas tran tfall when bottom_error=1m fall=last from=1.05u to=2u
-  let settle = (tbottom - 100n)*1e9
-  if (tshared - 100n)*1e9 gt settle
-    let settle = (tshared - 100n)*1e9
+  * both arrays at this code, one of them selected; the fixed section cancels
+  let pair = ceq - $selected
+  set charges = ( $charges "$&pair" )
+  if $code eq 0
+    set zero = "$&pair"
   end
-  if (tfall - 1.1u)*1e9 gt settle
-    let settle = (tfall - 1.1u)*1e9
-  end
-  echo settle_sel{$sel}_ns = $&settle
-  if settle gt $settle_ns
-    set settle_ns = "$&settle"
+  if $code eq 255
+    set full = "$&pair"
   end
 end
 
-* both arrays at one code, one of them selected
-let step_ff = $lsb1 + $lsb0
+* code steps: from c to c + 1 bit t rises and the t bits below it fall, so the 255 steps take eight values
+let step_ff = ($full - $zero)/255
 let settle_ns = $settle_ns
-print step_ff settle_ns
+let below = 0
+let step_max_lsb = 0
+let step_min_lsb = 255
+let entry = 0
+foreach pair $charges
+  if entry gt 0 and entry lt 9
+    let weight = $pair - $zero
+    let step_lsb = (weight - below)/step_ff
+    let bit = entry - 1
+    echo step_bit{$&bit}_lsb = $&step_lsb
+    if step_lsb gt step_max_lsb
+      let step_max_lsb = step_lsb
+    end
+    if step_lsb lt step_min_lsb
+      let step_min_lsb = step_lsb
+    end
+    let below = below + weight
+  end
+  let entry = entry + 1
+end
+print step_ff settle_ns step_max_lsb step_min_lsb
 .endc
 .end
