@@ -68,12 +68,15 @@ foreach code 0 1 2 4 8 16 32 64 128 255
     alterparam sel=$sel
     reset
     tran 0.1n 2u
-    meas tran qstart find v(charge) at=50n
-    meas tran qend find v(charge) at=1.05u
+
+    * meas keeps seven digits, so the large leakage offset of the charge node is taken off first
+    let charge = v(charge) - v(charge)[0]
+    meas tran qstart find charge at=50n
+    meas tran qend find charge at=1.05u
     let ceq = (qend - qstart)*500
     echo ceq_code{$code}_sel{$sel} = $&ceq
     if $sel eq 1
-      set selected = "$&ceq"
+      set selected = $curplot
     end
 
     * largest bit and the shared node within 1 mV, after each edge, at the full code
@@ -104,7 +107,7 @@ foreach code 0 1 2 4 8 16 32 64 128 255
   end
 
   * both arrays at this code, one of them selected; the fixed section cancels
-  let pair = ceq - $selected
+  let pair = ceq - {$selected}.ceq
   set charges = ( $charges "$&pair" )
   if $code eq 0
     set zero = "$&pair"
