@@ -5,6 +5,9 @@ lilcap_cmfb common-mode settling in a clocked reset and hold
 .include $ROOT/build/netlist/lilcap_caps.spice
 .include $ROOT/build/netlist/lilcap_tgate.spice
 
+* at the default reltol of 1e-3 the tt run stops with 'timestep too small' at ibias 0.13 us after the first phase-2 edge
+.option reltol=1e-4
+
 .param vdrv=2.8 cm_start=0.5
 .param tsample=20u
 
@@ -36,7 +39,7 @@ rin ins sin 1k
 rinb inbs sinb 1k
 
 xbias vdd 0 ibias vbp vbpc vbnc vbn vcm lilcap_bias
-xota vdd 0 sn sp op on cmfb vbp vbpc vbnc vbn hi lilcap_ota
+xota vdd 0 sn sp op on cmfb vbp vbpc vbnc vbn vdr lilcap_ota
 xcmfb vdd 0 op on vcm vbn cmfb p1 p1b p2 p2b p3 p3b p4 p4b lilcap_cmfb
 xcaps sp sn op on ap an vcm lilcap_caps
 
