@@ -14,7 +14,7 @@ XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x \
 	--tcl 'set undo_type memory; set top_is_subckt 1' \
 	--rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist logic main sim check test clean
+.PHONY: all netlist logic main sim check test crossings clean
 
 all: netlist logic
 
@@ -51,6 +51,27 @@ check: all
 	exit $$status
 
 test: check
+
+CROSSINGS := crossings/lilcap_crossings.toml
+CROSSING_CORNERS := ss_cold_3v6 ff_hot_3v0 ss_cold_bcs ff_hot_wcs
+BLOCK_BENCHES := tgate ota cmfb bias level_shifter drive_rail exc_driver trim_array comparator cosim
+OFFSET_SAMPLES := 20
+
+# outside CI: every block bench once at each crossing, one run at a time
+crossings: all
+	signoff validate $(CROSSINGS)
+	@mkdir -p build/crossings; status=0; \
+	for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(BLOCK_BENCHES); do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+	      > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	    cat build/crossings/$$bench.$$corner.log; \
+	  done; \
+	  signoff sim $(CROSSINGS) comparator_offset --corner $$corner --samples $(OFFSET_SAMPLES) -j 1 \
+	    --out build/crossings/comparator_offset.$$corner > build/crossings/comparator_offset.$$corner.log 2>&1 || status=1; \
+	  cat build/crossings/comparator_offset.$$corner.log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
