@@ -69,7 +69,8 @@ make main
 make check
 ```
 
-One bench at one corner: `make sim BENCH=gain CORNER=ss_cold`.
+One bench at one corner: `make sim BENCH=gain CORNER=ss_cold`. Every block bench at the four crossing corners,
+outside CI (about 45 minutes): `make crossings`.
 
 ## Tools
 
@@ -89,7 +90,8 @@ with NumPy, and GNU make.
 | benches/ | whole-circuit benches; benches/blocks/ the block benches; benches/lib/ shared sources and fixture |
 | scripts/ | measurements that the benches' post steps run, and the main job |
 | signoff/ | the configuration, the locked limits (an unchanged copy) and the pending list |
-| doc/ | datasheet, design review, failure log |
+| crossings/ | the crossing corners, a configuration that CI does not run |
+| doc/ | datasheet, design review, failure log, crossing corners |
 | tests/ | tests of the measurements, planted faults |
 
-The macro's own documents are doc/datasheet.rst, doc/design_review.rst and doc/failures.rst.
+The macro's own documents are doc/datasheet.rst, doc/design_review.rst, doc/failures.rst and doc/crossings.rst.
