@@ -27,12 +27,12 @@ C {ipin.sym} -600 240 0 0 {name=p20 lab=B6B}
 C {ipin.sym} -600 270 0 0 {name=p21 lab=B7B}
 C {iopin.sym} -600 300 0 0 {name=p22 lab=VDRV}
 C {iopin.sym} -600 330 0 0 {name=p23 lab=VSS}
-T {Bit k is 2^k units of 1.145 x 1.34 um (2.5 fF each). The MIM corners scale the area term but not the 40 aF/um of perimeter, and one rectangle a bit stepped 0.88 LSB at bcs and 1.10 LSB at wcs.} 0 -200 0 0 0.25 0.25 {}
+T {Each bit is one MIM sized for exactly 2^k x 2.5 fF from 1.5 fF/um2 of area and 40 aF/um of perimeter. The MIM corners scale the area term alone, so the code steps run from 0.88 LSB (bcs) to 1.10 LSB (wcs). Bits of 2^k unit MIMs stepped 1.000 LSB, but the 256 internal nodes on each pad stopped the stability bench's transient operating point at ff_hot.} 0 -200 0 0 0.25 0.25 {}
 T {bit 0} 0 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=1.145e-6 l=1.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=IN}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=BOT0}
-T {2.5 fF: one unit, 1.534 um2, 4.97 um} 40 -60 0 0 0.2 0.2 {}
+T {2.5 fF: 1.534 um2, 4.97 um} 40 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=M5 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l3 lab=DRV}
 C {lab_pin.sym} -20 300 0 0 {name=l4 lab=B0}
@@ -52,10 +52,10 @@ C {lab_pin.sym} 20 930 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} 20 900 0 1 {name=l14 lab=VSS}
 T {1u: holds a clear bit at VSS} 60 840 0 0 0.2 0.2 {}
 T {bit 1} 400 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C2[1:0] model=cap_cmim w=1.145e-6 l=1.34e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C2 model=cap_cmim w=1.695e-6 l=1.855e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=l15 lab=IN}
 C {lab_pin.sym} 400 30 0 1 {name=l16 lab=BOT1}
-T {5 fF: 2 units} 440 -60 0 0 0.2 0.2 {}
+T {5 fF: 3.144 um2, 7.10 um} 440 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 300 0 0 {name=M8 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l17 lab=DRV}
 C {lab_pin.sym} 380 300 0 0 {name=l18 lab=B1}
@@ -75,10 +75,10 @@ C {lab_pin.sym} 420 930 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 420 900 0 1 {name=l28 lab=VSS}
 T {1u: as bit 0} 460 840 0 0 0.2 0.2 {}
 T {bit 2} 800 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C3[3:0] model=cap_cmim w=1.145e-6 l=1.34e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C3 model=cap_cmim w=2.28e-6 l=2.805e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l29 lab=IN}
 C {lab_pin.sym} 800 30 0 1 {name=l30 lab=BOT2}
-T {10 fF: 4 units} 840 -60 0 0 0.2 0.2 {}
+T {10 fF: 6.395 um2, 10.17 um} 840 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=M11 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l31 lab=DRV}
 C {lab_pin.sym} 780 300 0 0 {name=l32 lab=B2}
@@ -98,10 +98,10 @@ C {lab_pin.sym} 820 930 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 820 900 0 1 {name=l42 lab=VSS}
 T {1u: as bit 0} 860 840 0 0 0.2 0.2 {}
 T {bit 3} 1200 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C4[7:0] model=cap_cmim w=1.145e-6 l=1.34e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C4 model=cap_cmim w=3.32e-6 l=3.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 1 {name=l43 lab=IN}
 C {lab_pin.sym} 1200 30 0 1 {name=l44 lab=BOT3}
-T {20 fF: 8 units} 1240 -60 0 0 0.2 0.2 {}
+T {20 fF: 12.948 um2, 14.44 um} 1240 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=M14 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l45 lab=DRV}
 C {lab_pin.sym} 1180 300 0 0 {name=l46 lab=B3}
@@ -121,10 +121,10 @@ C {lab_pin.sym} 1220 930 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 1220 900 0 1 {name=l56 lab=VSS}
 T {1u: as bit 0} 1260 840 0 0 0.2 0.2 {}
 T {bit 4} 1600 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C5[15:0] model=cap_cmim w=1.145e-6 l=1.34e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C5 model=cap_cmim w=4.985e-6 l=5.24e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 1 {name=l57 lab=IN}
 C {lab_pin.sym} 1600 30 0 1 {name=l58 lab=BOT4}
-T {40 fF: 16 units} 1640 -60 0 0 0.2 0.2 {}
+T {40 fF: 26.121 um2, 20.45 um} 1640 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 300 0 0 {name=M17 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 1 {name=l59 lab=DRV}
 C {lab_pin.sym} 1580 300 0 0 {name=l60 lab=B4}
@@ -144,10 +144,10 @@ C {lab_pin.sym} 1620 930 0 1 {name=l69 lab=VSS}
 C {lab_pin.sym} 1620 900 0 1 {name=l70 lab=VSS}
 T {1u: as bit 0} 1660 840 0 0 0.2 0.2 {}
 T {bit 5} 2000 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=C6[31:0] model=cap_cmim w=1.145e-6 l=1.34e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=C6 model=cap_cmim w=7.2e-6 l=7.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 1 {name=l71 lab=IN}
 C {lab_pin.sym} 2000 30 0 1 {name=l72 lab=BOT5}
-T {80 fF: 32 units} 2040 -60 0 0 0.2 0.2 {}
+T {80 fF: 52.560 um2, 29.00 um} 2040 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=M20 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 1 {name=l73 lab=DRV}
 C {lab_pin.sym} 1980 300 0 0 {name=l74 lab=B5}
@@ -167,10 +167,10 @@ C {lab_pin.sym} 2020 930 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 2020 900 0 1 {name=l84 lab=VSS}
 T {1u: as bit 0} 2060 840 0 0 0.2 0.2 {}
 T {bit 6} 2400 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=C7[63:0] model=cap_cmim w=1.145e-6 l=1.34e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=C7 model=cap_cmim w=10.205e-6 l=10.345e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -30 0 1 {name=l85 lab=IN}
 C {lab_pin.sym} 2400 30 0 1 {name=l86 lab=BOT6}
-T {160 fF: 64 units} 2440 -60 0 0 0.2 0.2 {}
+T {160 fF: 105.571 um2, 41.10 um} 2440 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 300 0 0 {name=M23 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 1 {name=l87 lab=DRV}
 C {lab_pin.sym} 2380 300 0 0 {name=l88 lab=B6}
@@ -190,10 +190,10 @@ C {lab_pin.sym} 2420 930 0 1 {name=l97 lab=VSS}
 C {lab_pin.sym} 2420 900 0 1 {name=l98 lab=VSS}
 T {1u: a clear bit carries no charge} 2460 840 0 0 0.2 0.2 {}
 T {bit 7} 2800 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 0 0 0 {name=C8[127:0] model=cap_cmim w=1.145e-6 l=1.34e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2800 0 0 0 {name=C8 model=cap_cmim w=14.295e-6 l=14.815e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 -30 0 1 {name=l99 lab=IN}
 C {lab_pin.sym} 2800 30 0 1 {name=l100 lab=BOT7}
-T {320 fF: 128 units} 2840 -60 0 0 0.2 0.2 {}
+T {320 fF: 211.780 um2, 58.22 um} 2840 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 300 0 0 {name=M26 l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 270 0 1 {name=l101 lab=DRV}
 C {lab_pin.sym} 2780 300 0 0 {name=l102 lab=B7}
