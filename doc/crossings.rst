@@ -122,6 +122,9 @@ samples. The switch resistance peaks at 9.7 kOhm at 1.78 V at the slow corners, 
 the reset and summing-node switches are at their weakest there. With the 5.7 pF of a pad this is a time constant of
 55 ns.
 
+The trim array's steps follow its MIM corner alone. At wcs the step into the MSB is 1.10 LSB, so the truncated
+residual can reach 3.0 fF of dC, 0.27 fF above the 2.75 fF that the residual-offset budget gives quantisation.
+
 .. list-table:: Block benches at the crossings (make crossings, schematic)
    :header-rows: 1
 
@@ -274,22 +277,22 @@ the reset and summing-node switches are at their weakest there. With the 5.7 pF 
    * - lilcap_trim_array
      - trim_array
      - ss_cold_3v6
-     - step 5.459 fF of C+ - C-, steps 1.000 to 1.000 LSB, settles in 34 ns
+     - step 5.493 fF of C+ - C-, steps 0.994 to 1.101 LSB, settles in 34 ns
      - met
    * - lilcap_trim_array
      - trim_array
      - ff_hot_3v0
-     - step 4.541 fF, steps 1.000 to 1.001 LSB, settles in 28 ns
+     - step 4.507 fF, steps 0.876 to 1.008 LSB, settles in 28 ns
      - met
    * - lilcap_trim_array
      - trim_array
      - ss_cold_bcs
-     - step 4.539 fF, steps 1.000 to 1.000 LSB, settles in 29 ns
+     - step 4.505 fF, steps 0.876 to 1.008 LSB, settles in 29 ns
      - met
    * - lilcap_trim_array
      - trim_array
      - ff_hot_wcs
-     - step 5.462 fF, steps 1.000 to 1.000 LSB, settles in 33 ns
+     - step 5.495 fF, steps 0.994 to 1.101 LSB, settles in 33 ns
      - met
    * - lilcap_comparator
      - comparator, comparator_offset
