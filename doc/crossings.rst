@@ -49,7 +49,8 @@ Running the crossings
 ---------------------
 
 The corners are defined in crossings/lilcap_crossings.toml, which includes signoff/lilcap.toml and adds only the
-four corners. CI runs ``signoff run`` on ``signoff/*.toml`` alone, so it never reads this file. To rerun every crossing:
+four corners. CI runs ``signoff run`` on ``signoff/*.toml`` alone and never reads this file. To rerun every
+crossing:
 
 .. code-block:: sh
 
@@ -61,9 +62,9 @@ A whole run takes about 45 minutes. The figures of each run are printed and kept
 with the decks and ngspice logs under build/crossings/BENCH.CORNER/. A run that fails makes the target fail once the
 other runs have finished.
 
-The switch, level shifter, EXC driver and comparator benches take VDRV from a 2.8 V source and load ideal
-capacitors, so their figures move with the MOS corner, temperature and VDDD only. The drive_rail bench shows that
-VDRV itself stays between 2.79 and 2.81 V at every crossing.
+The tgate, level_shifter and exc_driver benches take VDRV from a 2.8 V source and load ideal capacitors, so their
+figures move with the MOS corner, temperature and VDDD only. The comparator benches also take their input common
+mode from VDD/2. The drive_rail bench shows that VDRV itself stays between 2.79 and 2.81 V at every crossing.
 
 Budgets
 -------
