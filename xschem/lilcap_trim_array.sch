@@ -27,7 +27,7 @@ C {ipin.sym} -600 240 0 0 {name=p20 lab=B6B}
 C {ipin.sym} -600 270 0 0 {name=p21 lab=B7B}
 C {iopin.sym} -600 300 0 0 {name=p22 lab=VDRV}
 C {iopin.sym} -600 330 0 0 {name=p23 lab=VSS}
-T {Each bit is one MIM sized for exactly 2^k x 2.5 fF from 1.5 fF/um2 of area and 40 aF/um of perimeter, since the array is not in the drawn core and needs no unit cells.} 0 -200 0 0 0.25 0.25 {}
+T {Each bit is one MIM sized for exactly 2^k x 2.5 fF from 1.5 fF/um2 of area and 40 aF/um of perimeter. The MIM corners scale the area term alone, so the code steps run from 0.88 LSB (bcs) to 1.10 LSB (wcs). Bits of 2^k unit MIMs stepped 1.000 LSB, but the 256 internal nodes on each pad stopped the stability bench's transient operating point at ff_hot.} 0 -200 0 0 0.25 0.25 {}
 T {bit 0} 0 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=1.145e-6 l=1.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=IN}
