@@ -153,7 +153,9 @@ bench, figure or row that covers it. Rows marked open are on the pending list.
    * - R17
      - Each trim bit was one rectangle of its own size, so perimeter and corners could give non-binary steps.
      - minor
-     - Bits of unit capacitors: bit k is 2^k units of 2.5 fF.
+     - The bench prints the steps: 0.88 to 1.01 LSB at cap bcs and 0.99 to 1.10 LSB at cap wcs, within 2 LSB, so
+       the rectangles stay. Unit bits gave exact steps but failed the stability bench's operating point at ff_hot
+       (failure log).
      - trim_array block bench prints the largest and smallest code step at ss_cold (cap wcs) and ff_hot (cap bcs)
    * - R18
      - The offset before trim was printed at rest 0 alone, where it reads about 0 fF.

@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and its fix. Figures come from the
-schematic, in the block bench or whole-circuit bench named, at tt unless another corner is given.
+Each entry is a failure met while the circuit was built, with its cause and its fix. Figures come from the
+schematic, in the block bench or whole-circuit bench named, at tt unless another corner is given; those of the last
+two sections come from the extracted core with the other blocks on the schematic where they say so.
 
 Amplifier, common-mode feedback and bias
 ----------------------------------------
@@ -142,3 +143,116 @@ Device voltage above 3.3 V at ff_hot
    (NMOS 0.5u/2u) and the SR latch of the comparator ring up to 0.45 V outside the rails at their edges, the same
    coupling that the level shifters had. The row stays pending. The outputs need a swing limit above the +-0.64 V
    of full scale, or switches that take the full supply, and the EXC driver's sensing inverters need short devices.
+
+Corners, clamps and junctions
+-----------------------------
+
+First output clamp leaked at full scale
+   The first high clamp (reference 2u/1u at 1.2 uA, clamp 16u/1u) sank 42 nA at 2.44 V, the top of the full-scale
+   swing at ff_hot, and the amplifier's gain at +-0.64 V fell from 79.7 dB to 53.1 dB (ota bench, ff_hot). A wide,
+   starved reference (8u/1u at 0.3 uA) lifts VCLH by about 0.2 V. The clamp (32u/1u) now sinks the 15 uA load at
+   VDRV + 0.2 V and leaks 0.9 nA at 2.44 V; the gain at +-0.64 V is at least 77.4 dB at every corner.
+
+Stability bench on a false operating point
+   With the loop opened in the core, Newton ended on a point with VBN at -0.84 V and the drive rail at 0.65 V
+   (cm_error_mv 341 at tt). Removing the drive rail, the comparator or the trim arrays each gave the right point,
+   so the circuit has no such state of its own. ``.nodeset v(vbn)=0.8`` gives the right point at every corner,
+   and the project's row stability_operating_point (cm_error_mv at most 20) fails a run that lands elsewhere.
+
+Inner node of the EXC driver's nand at -0.4 V
+   The series NMOS of each pull-up nand had its interlock input at the bottom. When that input fell with the top
+   device off, the inner node floated at 0 V and was pulled to -0.40 V (junction_forward_v 0.40 V, stress bench,
+   ff_hot). The interlock input is now on top, so the inner node sits high when it falls.
+
+Sense nodes of the EXC driver outside the rails
+   The weak sensing inverters (0.5u/2u) were kicked 0.50 V above VDRV and 0.49 V below VSS by the edges of the
+   output gates they watch (gate_max_v 3.29 V, junction_forward_v 0.50 V, stress bench, ff_hot). 25 fF on each of
+   the four sense nodes keeps them inside: 3.09 V and 0.39 V after this fix, the rest being the comparator.
+
+Comparator nodes outside the rails
+   The fast clock edge kicked the precharged StrongARM nodes 0.39 V above VDRV, COMP was kicked 0.46 V below VSS by
+   the 2.8 V edges of QB with only a logic input as its load, and the inner nodes of the nor latch's PMOS stacks rose
+   0.44 V above VDRV when the input beside them turned off (stress bench, ff_hot, tt and ss_cold). A weak clock
+   inverter alone (1u/2u) stopped the kicks but let the kickback flip the +-1 mV decisions of the comparator bench
+   at tt (6 of 8). The clock inverter is now 1u/0.6u and 0.5u/0.6u into 25 fF, COMP carries 25 fF, the stack inputs
+   are reordered so that the inner node is low when the input beside it rises, and the inner nodes and the latch
+   outputs carry 10 fF each: junction_forward_v 0.20 to 0.27 V, 8 of 8 decisions at every corner.
+
+Junctions during the supply ramp
+   While VDD ramps, OUTP follows it before the drive rail has started, and the reset switch's drain is 0.55 to
+   0.79 V above its n-well on VDRV (stress bench, ff_hot and ss_cold), at nanoamperes. The junction row is judged
+   from 12 us, once the supplies and the rail have settled; the ramp's figure is printed apart as
+   junction_forward_ramp_v and reported in the datasheet.
+
+Trim array of unit capacitors
+   Bits of 2^k units of 2.5 fF gave code steps of exactly 1 LSB, but with 256 unit MIMs on each floating pad the
+   stability bench's transient operating point failed at ff_hot, taking its four rows with it. The array keeps one
+   rectangle a bit; its steps are 0.88 to 1.01 LSB at cap bcs and 0.99 to 1.10 LSB at cap wcs, within the 2 LSB
+   that the search tolerates (trim_array bench).
+
+Stale drive-rail pin in the cmfb bench
+   When the OTA gained its VDRV pin, the cmfb bench left it on an undefined node and the common-mode error stuck at
+   -851 mV. The pin is on the bench's rail, and the bench runs at reltol 1e-4, without which it stopped with
+   'timestep too small' at 5.13 us.
+
+Device voltage above 3.3 V at ff_hot, fourth reading
+   With the clamps, the gate oxides are within 3.3 V (gate_voltage row), but the drain-source figure is 3.59 V:
+   the amplifier's bottom source (xota M10, the extracted core's x55) has its drain on the folding node, which
+   rises to VDD while the input pair is steered hard in the first samples of a search. The kit rates drain-source
+   voltage up to breakdown, the device_voltage row still counts it, and it stays pending.
+
+Simulation time
+---------------
+
+Breakpoints a few ulps early
+   At step limits of 25 to 200 ns every trim and function run stopped with 'timestep too small' at 135 us, the PH4
+   rise of the seventh sample, whatever the integration method, reltol, solver or trtol, and with the logic
+   replaced by fixed sources. ngspice reached that edge by adding periods in decimal, so its breakpoint came two
+   floating-point units early; the sources then placed themselves in the previous period, nothing marked the end of
+   the 2 ns edge, and the next step crossed the whole edge and diverged. Every bench edge time is now a whole number
+   of 2^-40 s, so the sums are exact, and the benches run with a 500 ns step limit at the same figures as at 10 ns.
+
+Slew recovery with a loose trtol
+   With trtol 7 and a 1 us step limit the trim bench stopped at 95.09 us as the folding node recovered from slewing,
+   and one tie in the search flipped at 100 ns. trtol stays at 1.
+
+Edges of 20 ns
+   With 20 ns clock edges the whole circuit stops at 5.006 us, in the PH2 rise, even at a 10 ns step limit. The
+   benches keep 2 ns edges; the cause is not found.
+
+Core layout
+-----------
+
+Coupling between the plates of the kit's MIM cell
+   With the kit's cmim cell, Magic extracted 0.94 fF between the plates of each unit outside the device, so the
+   four Cf units alone gave 2 C(SP-OUTP) of about 7.6 fF. The units are drawn from plain shapes with the same MIM
+   area and Metal5 rim, and TopMetal1 covers only the middle of the top plate: 0.02 fF a unit.
+
+Summing-node via off centre
+   A TopVia2 3.5 um from the centre of a Cf unit cost 0.34 fF; at the centre it costs 0.03 fF.
+
+Switch bands side by side
+   With the two sides of each switch on Metal2 bands 0.3 um apart, the switch column alone gave C(SP-OUTP) 3.13 fF
+   and C(SP-AP) and C(AP-OUTP) 1.01 fF each, 13.1 fF for the weighted sum of a half. Bands above and below the
+   devices, 3.2 um apart, bring the halves to 4.09 and 3.89 fF.
+
+Plate-A wiring over the dummy ring
+   Plate A ran on TopMetal2 buses over the dummy ring's Metal5 and on TopMetal1 straps along each column. AP had
+   80 fF to fixed nets and AN 67 fF; since plate A carries that charge into Cf with Cg's, the gain read 16.31 mV/fF
+   at tt (gain bench, extracted core). Plate A now runs as one TopMetal2 chain a half in each pair of Cg rows,
+   landing in the column gaps: 40 and 39 fF, and the gain reads 16.16 mV/fF. AP and AN were 13 fF apart before and
+   1 fF after.
+
+TopVia2 over a MIM
+   Chains first landed on pads over the top plates; each TopVia2 there read 0.3 fF to the bottom plate (VCM), about
+   5 fF a half. The landings sit in the column gaps.
+
+Control lines side by side
+   The eight phase lines ran 0.3 um apart across the core and up each switch column, 70 fF between neighbours. A
+   rising P1 kicked P1B, still held high by its shifter, 0.43 V above VDRV (junction_forward_v, stress bench, every
+   corner). A VSS shield between every two lines brings the coupling under 1.5 fF and the figure to 0.20 to 0.26 V.
+   The core is 7 um wider for it.
+
+Stability step with the chained plate A
+   The step of the stability bench stopped at its first time point at IBIAS at tt, with the 1 GH fixture inductors
+   in place. It runs at reltol 1e-4.
