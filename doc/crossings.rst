@@ -117,6 +117,10 @@ because the bench starts inside phase 1 and its first sample corrects little.
 Results
 -------
 
+The table comes from the last ``make crossings`` on the present circuit. In that run the comparator bench stopped
+with 'timestep too small' at a clock edge at ff_hot_3v0, after its clock node gained its 25 fF load; both
+comparator benches now run at reltol 1e-4, and their rows come from rerunning them at the four crossings.
+
 Every block meets its budget at every crossing. The common-mode loop is slowest at ss_cold_3v6, where 0.52 of the
 error is left after each sample, against 0.44 planned and 0.50 at ss_cold. Its error is still under 3 mV after 10
 samples. The switch resistance peaks at 9.7 kOhm at 1.78 V at the slow corners, close to VCM at VDD = 3.6 V, so
@@ -258,22 +262,22 @@ residual can reach 3.0 fF of dC, 0.27 fF above the 2.75 fF that the residual-off
    * - lilcap_exc_driver
      - exc_driver
      - ss_cold_3v6
-     - settles in 221 ns (EXC rising) at most, no shoot-through
+     - settles in 224 ns (EXC rising) at most, no shoot-through
      - met
    * - lilcap_exc_driver
      - exc_driver
      - ff_hot_3v0
-     - settles in 198 ns (EXC rising) at most, shoot-through 0.08 fC
+     - settles in 201 ns (EXC rising) at most, shoot-through 0.08 fC
      - met
    * - lilcap_exc_driver
      - exc_driver
      - ss_cold_bcs
-     - settles in 221 ns (EXC rising) at most, no shoot-through
+     - settles in 223 ns (EXC rising) at most, no shoot-through
      - met
    * - lilcap_exc_driver
      - exc_driver
      - ff_hot_wcs
-     - settles in 198 ns (EXC rising) at most, shoot-through 0.08 fC
+     - settles in 201 ns (EXC rising) at most, shoot-through 0.08 fC
      - met
    * - lilcap_trim_array
      - trim_array
@@ -298,22 +302,22 @@ residual can reach 3.0 fF of dC, 0.27 fF above the 2.75 fF that the residual-off
    * - lilcap_comparator
      - comparator, comparator_offset
      - ss_cold_3v6
-     - 8 of 8 decisions, 1.7 ns, kickback 18.0 mV common, 0.85 mV differential, offset sigma 5.87 mV
+     - 8 of 8 decisions, 4.6 ns, kickback 17.9 mV common, 0.93 mV differential, offset sigma 4.98 mV
      - met
    * - lilcap_comparator
      - comparator, comparator_offset
      - ff_hot_3v0
-     - 8 of 8 decisions, 1.8 ns, kickback 16.6 mV common, 1.44 mV differential, offset sigma 5.69 mV
+     - 8 of 8 decisions, 2.8 ns, kickback 16.6 mV common, 1.54 mV differential, offset sigma 4.92 mV
      - met
    * - lilcap_comparator
      - comparator, comparator_offset
      - ss_cold_bcs
-     - 8 of 8 decisions, 1.8 ns, kickback 13.9 mV common, 1.24 mV differential, offset sigma 4.98 mV
+     - 8 of 8 decisions, 4.2 ns, kickback 13.8 mV common, 1.31 mV differential, offset sigma 4.58 mV
      - met
    * - lilcap_comparator
      - comparator, comparator_offset
      - ff_hot_wcs
-     - 8 of 8 decisions, 1.8 ns, kickback 20.9 mV common, 1.13 mV differential, offset sigma 6.94 mV
+     - 8 of 8 decisions, 2.9 ns, kickback 20.9 mV common, 1.20 mV differential, offset sigma 5.49 mV
      - met
    * - lilcap_trim
      - cosim

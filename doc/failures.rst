@@ -190,6 +190,11 @@ Trim array of unit capacitors
    rectangle a bit; its steps are 0.88 to 1.01 LSB at cap bcs and 0.99 to 1.10 LSB at cap wcs, within the 2 LSB
    that the search tolerates (trim_array bench).
 
+Comparator bench at a crossing
+   With the 25 fF clock load, the comparator bench stopped with 'timestep too small' at a clock edge at
+   ff_hot_3v0 (``make crossings``), also with the edges on the 2^-40 s grid. At reltol 1e-4 it runs, with 8 of 8
+   decisions at every crossing.
+
 Stale drive-rail pin in the cmfb bench
    When the OTA gained its VDRV pin, the cmfb bench left it on an undefined node and the common-mode error stuck at
    -851 mV. The pin is on the bench's rail, and the bench runs at reltol 1e-4, without which it stopped with
