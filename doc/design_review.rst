@@ -138,7 +138,7 @@ bench, figure or row that covers it. Rows marked open are on the pending list.
        at most 10 ns.
      - serious
      - Edges on a grid that ngspice's breakpoints hit exactly, a step limit per bench, one sample per condition (R22).
-     - doc/cpu_time.rst, from the last whole run
+     - doc/cpu_time.rst, from the last whole run: 1092 s on 8 cores, 109 CPU minutes of simulation
    * - R15
      - ``export PDK ?= ihp-sg13g2`` kept another kit's PDK from the environment, and xschem's rc file reads it.
      - serious
@@ -147,8 +147,8 @@ bench, figure or row that covers it. Rows marked open are on the pending list.
    * - R16
      - .ci/run only checked that its tools existed.
      - minor
-     - .ci/run installs what Debian's packages provide (Icarus, make, patch) and KLayout's Python module, and stops
-       with a message for what no package here provides in the needed version.
+     - .ci/run installs what Debian's packages provide (Icarus, make, patch) and NumPy, and stops with a message for
+       what no package here provides in the needed version (ngspice 45, xschem, KLayout, Magic, Netgen, signoff).
      - .ci/run
    * - R17
      - Each trim bit was one rectangle of its own size, so perimeter and corners could give non-binary steps.

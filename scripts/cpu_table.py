@@ -24,16 +24,15 @@ def analysis_seconds(folder):
 
 
 def runs(configuration):
-    """{bench: {point: seconds}} of one configuration's spec folder; a point is a corner or a corner's sample."""
+    """{bench: {point: seconds or None}} of one configuration's spec folder; a point is a corner or a corner's sample,
+    and None marks a run whose logs report no analysis time."""
     table = {}
     spec = Path(configuration) / "spec"
     if not spec.is_dir():
         raise TableError(f"{spec} is missing")
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         for point in sorted(path for path in bench.rglob("*") if path.is_dir() and any(path.glob("*.log"))):
-            seconds = analysis_seconds(point)
-            if seconds is not None:
-                table.setdefault(bench.name, {})[str(point.relative_to(bench))] = seconds
+            table.setdefault(bench.name, {})[str(point.relative_to(bench))] = analysis_seconds(point)
     return table
 
 
@@ -61,9 +60,10 @@ def page(folder, run, wall):
                   "   * - Bench", "     - Run", "     - CPU s"]
         for bench, points in table.items():
             for point, seconds in points.items():
-                lines += [f"   * - {bench}", f"     - {point}", f"     - {seconds:.0f}"]
-                total += seconds
-            lines += [f"   * - {bench}", "     - all", f"     - {sum(points.values()):.0f}"]
+                lines += [f"   * - {bench}", f"     - {point}", f"     - {'not reported' if seconds is None else f'{seconds:.0f}'}"]
+            known = sum(seconds for seconds in points.values() if seconds is not None)
+            total += known
+            lines += [f"   * - {bench}", "     - all", f"     - {known:.0f}"]
         lines += ["", ".. list-table::", "   :header-rows: 1", "", "   * - Check", "     - Wall s"]
         for name, seconds in checks(configuration).items():
             lines += [f"   * - {name}", f"     - {seconds:.0f}"]

@@ -21,7 +21,7 @@ class Table(unittest.TestCase):
     def test_known_seconds(self):
         with tempfile.TemporaryDirectory() as folder:
             table = cpu_table.runs(make_run(folder))
-            self.assertEqual(table, {"gain": {"ss_cold": 25.0, "tt": 100.5}})
+            self.assertEqual(table, {"gain": {"ss_cold": 25.0, "tt": 100.5}, "stress": {"tt": None}})
 
     def test_page_totals(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -29,6 +29,7 @@ class Table(unittest.TestCase):
             text = cpu_table.page(Path(folder), "the run", 99)
             self.assertIn("took 126 CPU seconds", text)
             self.assertIn("     - 130", text)
+            self.assertIn("not reported", text)
 
     def test_missing_report_fails(self):
         with tempfile.TemporaryDirectory() as folder:

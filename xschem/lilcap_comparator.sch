@@ -196,13 +196,13 @@ C {lab_pin.sym} 2020 870 0 1 {name=l117 lab=VDDD}
 C {lab_pin.sym} 1980 900 0 0 {name=l118 lab=QB}
 C {lab_pin.sym} 2020 930 0 1 {name=l119 lab=COMP}
 C {lab_pin.sym} 2020 900 0 1 {name=l120 lab=VDDD}
-T {2u: only 1.08 V of drive at ss; a 3.1 V gate turns it fully off} 2060 960 0 0 0.2 0.2 {}
+T {2u: only 1.08 V of drive at ss; a 2.8 V gate turns it fully off} 2060 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 900 0 0 {name=M31 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 870 0 1 {name=l121 lab=COMP}
 C {lab_pin.sym} 2380 900 0 0 {name=l122 lab=QB}
 C {lab_pin.sym} 2420 930 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 2420 900 0 1 {name=l124 lab=VSS}
-T {1u: full 3.1 V gate drive} 2460 960 0 0 0.2 0.2 {}
+T {1u: full 2.8 V gate drive} 2460 960 0 0 0.2 0.2 {}
 T {latch cleared while EN is low, so it never rests at its midpoint, where it draws 30 uA from VDRV} 0 1080 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=M32 l=0.6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l201 lab=VDRV}

@@ -32,7 +32,7 @@ C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=VDRV}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=E}
 C {lab_pin.sym} 420 30 0 1 {name=l11 lab=exc_up_n}
 C {lab_pin.sym} 420 0 0 1 {name=l12 lab=VDRV}
-T {minimum logic, L 0.5u for the 3.1 V rail} 460 -10 0 0 0.2 0.2 {}
+T {minimum logic, L 0.5u for the 2.8 V rail} 460 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 240 0 0 {name=M4 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 210 0 1 {name=l13 lab=exc_up_n}
 C {lab_pin.sym} 380 240 0 0 {name=l14 lab=exc_down_n}

@@ -6,8 +6,11 @@ One fully differential PMOS-input folded-cascode OTA is shared in time. In phase
 Cf = 1 pF, in phase 4 the same OTA is a gain stage with Cg/Cf = 4, and in phases 1 and 3 it is reset in unity gain,
 so that its offset and flicker noise are sampled and cancelled (correlated double sampling). A 9-bit capacitor trim on
 the inputs, found by a binary search in SystemVerilog logic driven by a StrongARM comparator, cancels a rest
-imbalance of up to +-0.5 pF. Everything runs from 3.0 to 3.6 V over -40 to 85 C; the switches are driven from an
-on-chip 3.1 V rail so that no hv device sees more than its rating.
+imbalance of up to +-0.5 pF. Everything runs from 3.0 to 3.6 V over -40 to 85 C. The switches are driven from an
+on-chip 2.8 V rail, and clamps hold the amplifier's outputs between about 0.4 V and 3.0 V, so that no gate oxide sees
+more than its 3.3 V rating, even while the outputs saturate in the first samples of a search. The core (amplifier,
+common-mode feedback, Cf and Cg in common centroid, and the switches that touch them) is drawn by a KLayout script
+and simulated as extracted.
 
 ```
  sensor                lilcap_afe
@@ -23,46 +26,51 @@ on-chip 3.1 V rail so that no hv device sees more than its rating.
 
 ## Results
 
-Each figure names the run that made it. All are from the schematic (xschem leaf cells with estimated wire loads,
-simulated in ngspice with the kit's models); nothing is from an extracted layout or from the model yet, since
-neither exists. Rows that are not met, not built or not yet measured are on the pending list, signoff/pending,
-and are marked pending here.
+Each figure comes from the last whole run of `make check` (.ci/run in a fresh clone of main with an empty HOME, at
+commit 2259a7b), every bench at every corner of its row. The whole-circuit benches simulate the extracted core
+(capacitance only) with the other blocks on the schematic; signoff's table still labels them "on the schematic",
+since those blocks are. Rows that are not met or not built are on the pending list, signoff/pending.
 
-| Row of the specification | Limit | Figure | Run |
+| Row of the specification | Limit | Figure | Bench |
 |---|---|---|---|
-| Gain, typical MIM | 15.52 to 16.48 mV/fF | 16.01 (tt), 16.01 (ss_cold_mim_typ), 16.00 (ff_hot_mim_typ); rest 0 and rest +500 fF with code 100 | gain |
-| Gain under mismatch, 8 samples | 15.52 to 16.48 mV/fF | 16.003 to 16.020 | gain, tt |
-| Nonlinearity, nine points over +-80 fF | at most 0.5 %FSO | 0.0008 (tt), 0.0013 (ss_cold), 0.0011 (ff_hot) | linearity |
-| Residual offset after trim, rest -500, 0, +500 fF | at most 10 fF | 2.50 (tt), 0.14 (ss_cold), 2.27 (ff_hot) | trim |
-| Residual offset under mismatch, 6 samples at +-500 fF | at most 10 fF | at most 2.70 | trim, tt |
-| Main function, trim at +300 fF, then 0, +-80 fF | at most 12.4 fF | 0.045 (tt), 0.087 (ss_cold_mim_typ), 2.49 (ff_hot_mim_typ) | function |
-| Supply current at 3.3 V | at most 160 uA | 105 uA | current, tt |
+| Gain, typical MIM | 15.52 to 16.48 mV/fF | 16.16 (tt), 16.17 (ss_cold_mim_typ), 16.15 (ff_hot_mim_typ), at rest 0 and at rest +500 fF with its code | gain |
+| Gain under mismatch, 8 samples | 15.52 to 16.48 mV/fF | 16.145 to 16.178 | gain, tt |
+| Gain at the MIM extremes, reported | none | 14.69 (ss_cold) to 17.95 (ff_hot) | gain |
+| Nonlinearity, nine points over +-80 fF | at most 0.5 %FSO | 0.0008 (tt), 0.0015 (ss_cold), 0.0016 (ff_hot) | linearity |
+| Residual offset after trim, rest -500, 0, +500 fF | at most 10 fF | at most 2.52 (tt), 0.17 (ss_cold), 2.31 (ff_hot) | trim |
+| Residual offset under mismatch, 6 samples at +-500 fF | at most 10 fF | at most 2.71 | trim, tt |
+| Main function, trim at +300 fF, then 0, +-80 fF | at most 12.4 fF | 0.80 (tt), 0.87 (ss_cold_mim_typ), 0.80 (ff_hot_mim_typ) | function |
+| Supply current at 3.3 V | at most 160 uA | 105.7 uA | current, tt |
 | Settling after power-up | at most 200 us | 79.5 us (tt, ss_cold, ff_hot) | powerup |
-| OTA phase margin, phase 4 | at least 55 deg | 107.0 (tt), 102.9 (ss_cold), 109.3 (ff_hot) | stability |
-| OTA phase margin, reset | at least 45 deg | 75.4 (tt), 75.4 (ss_cold), 74.9 (ff_hot) | stability |
-| Common-mode loop margin | at least 45 deg | 67.9 (tt), 67.1 (ss_cold), 68.6 (ff_hot) | stability |
-| Drive rail loop margin | at least 45 deg | 83.6 (tt), 85.3 (ff_hot); pending at ss_cold, where the rail is in dropout | stability |
-| Largest voltage across an hv MOS (the project's own row) | at most 3.3 V | 3.54 V at ff_hot, pending | stress |
+| OTA phase margin, phase 4, extracted core | at least 55 deg | 121.5 (tt), 113.2 (ss_cold), 123.9 (ff_hot) | stability; core_stability |
+| OTA phase margin, reset | at least 45 deg | 78.8 (tt), 79.0 (ss_cold), 78.4 (ff_hot) | stability |
+| Common-mode loop margin, phases 4 and 3 | at least 45 deg | 76.3 (tt), 75.7 (ss_cold), 76.8 (ff_hot) | stability |
+| Drive rail loop margin | at least 45 deg | 83.9 (tt), 81.3 (ss_cold), 85.9 (ff_hot) | stability |
+| Largest gate-oxide voltage of an hv MOS (the project's row) | at most 3.3 V | 2.96 (tt), 2.97 (ss_cold), 3.10 (ff_hot) | stress |
+| Largest junction forward bias once the supplies settle (the project's row) | at most 0.3 V | 0.20 (tt), 0.20 (ss_cold), 0.26 (ff_hot) | stress |
+| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of an hv MOS (the project's row) | at most 3.3 V | 3.59 V at ff_hot, pending | stress |
+| Couplings of each half, 2 C(S-OUT) + C(S-A) + C(A-OUT) (the project's row) | at most 6 fF | 4.01 (P), 3.82 (N) | couplings, extracted |
+| Core area, reported | none | 35,287 um2 (bounding box) | lilcap_core |
 | Trim logic in ngspice, two searches | no failed check | 0 failed | cosim, tt |
-| Dynamic range in 400 Hz | at least 70 dB | pending: the model is not built | |
-| Model against transistors | at most 1% | pending: the model is not built | |
+| DRC, LVS and the planted layout fault of the core | | 0 errors, match, caught | lilcap_core configuration |
+| Dynamic range in 400 Hz, model against transistors | | pending: the model is not built | |
 | Logic bench and flow | | pending: not built | |
-| Phase margin on the extracted layout, area | | pending: the core is not drawn | |
 
-The figures above come from the last whole run of `make check` (.ci/run in a fresh clone, every bench at every
-corner of its row), on the schematic.
+The core's own phase-margin row (kind analog) is open with a 'tool:' reason on the pending list: signoff judges it
+only when every block in its bench is drawn, and the core's bias, drive rail, comparator and switch loads stay on the
+schematic. Its figure, the same bench as the stability row, is met at every corner.
 
-The table of every row at every corner, from the last whole run, is build/signoff/lilcap/spec/table.md after
-`make check`.
+The table of every row at every corner is build/signoff/lilcap/spec/table.md after `make check`. The CPU seconds of
+every bench at every corner of that run are in doc/cpu_time.rst (generated by scripts/cpu_table.py).
 
 ## Use
 
 Two commands on a fresh machine with the tools below. The first runs the main job, the whole circuit at the typical
 corner: a trim by the logic at a rest difference of +300 fF, then 0, +80 and -80 fF, printed as a table (its bench,
-function at tt, took 827 s and 1019 s inside the last two whole CI runs, with other benches on the other cores). The
-second runs the tests: it builds everything, runs `signoff run` on each configuration in signoff/, prints the
-pending list and runs the project's own tests; it is what CI runs (4984 s and 5025 s on 8 cores in the last two
-whole runs).
+function at tt, took 183 CPU seconds in the last whole run). The second runs the tests: it builds everything,
+draws the core, runs `signoff run` on each configuration in signoff/, prints the pending list and runs the project's
+own tests; it is what CI runs. The last whole run took 1092 s on 8 cores, with 109 CPU minutes of simulation; on a
+2-core machine that simulation alone is about 55 minutes, an estimate from those CPU seconds, not a run.
 
 ```
 make main
@@ -77,8 +85,9 @@ outside CI (about 45 minutes): `make crossings`.
 The project needs `signoff`, the sign-off command of this workplace. It judges the project's benches against the
 locked rows of signoff/lilcap.limits.toml at every corner; only a last line of SIGNOFF PASS is signed off (SIGNOFF
 OPEN means that all that failed is on the pending list). It also needs ngspice 45 with the kit's OSDI models,
-xschem, Icarus Verilog 13 (for the logic in ngspice through d_cosim), the IHP SG13G2 kit in $PDK_ROOT, Python 3
-with NumPy, and GNU make.
+xschem, Icarus Verilog 13 (for the logic in ngspice through d_cosim), KLayout 0.30 (it draws the core and runs the
+kit's DRC deck), Magic and Netgen (for signoff's extraction and LVS), the IHP SG13G2 kit in $PDK_ROOT, Python 3
+with NumPy, and GNU make. .ci/run installs what Debian's packages provide and stops with a message for the rest.
 
 ## Layout of the project
 
@@ -86,12 +95,14 @@ with NumPy, and GNU make.
 |---|---|
 | xschem/ | leaf cells, one xschem schematic each, with the reason for each size beside the device |
 | spice/ | lilcap_core and lilcap_afe, hand SPICE above the leaves |
+| layout/ | the script that draws lilcap_core (build/gds/lilcap_core.gds, never committed) and the one that draws its picture |
 | rtl/ | lilcap_trim (search and code mux) and its d_cosim wrapper |
 | benches/ | whole-circuit benches; benches/blocks/ the block benches; benches/lib/ shared sources and fixture |
-| scripts/ | measurements that the benches' post steps run, and the main job |
-| signoff/ | the configuration, the locked limits (an unchanged copy) and the pending list |
+| scripts/ | measurements that the benches' post steps and command benches run, the main job and the CPU table |
+| signoff/ | the configurations (lilcap, and lilcap_core for the drawn core), the locked limits (unchanged copies) and the pending list |
 | crossings/ | the crossing corners, a configuration that CI does not run |
-| doc/ | datasheet, design review, failure log, crossing corners |
+| doc/ | datasheet, design review, failure log, crossing corners, CPU time, the layout's picture |
 | tests/ | tests of the measurements, planted faults |
 
-The macro's own documents are doc/datasheet.rst, doc/design_review.rst, doc/failures.rst and doc/crossings.rst.
+The macro's own documents are doc/datasheet.rst, doc/design_review.rst, doc/failures.rst, doc/crossings.rst and
+doc/cpu_time.rst. doc/lilcap_core.png is drawn by KLayout from the script's GDS (`make plot`).
