@@ -50,7 +50,7 @@ doc/lilcap_core.png: layout/plot.py build/gds/lilcap_core.gds
 
 # the extracted netlist comes from signoff extract signoff/lilcap_core.toml lilcap_core
 couplings:
-	python3 scripts/couplings.py build/extracted/lilcap_core.spice --max 6
+	python3 -m scripts.couplings build/extracted/lilcap_core.spice --max 6
 
 main: all
 	python3 scripts/main_job.py

@@ -3,6 +3,8 @@ import re
 import sys
 from pathlib import Path
 
+from scripts.deck import logical_lines
+
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkgt])?[a-z]*")
 
@@ -19,24 +21,12 @@ def value(text):
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
-def statements(text):
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    return joined
-
-
 def read(path):
     """Wiring capacitance between each pair of nets, in F, from the C elements of a netlist. Devices such as the
     MIM capacitors are instances (X) and do not count. Returns ({pair: farads}, nets seen)."""
     pairs, nets = {}, set()
-    for line in statements(Path(path).read_text()):
+    for line in logical_lines(Path(path).read_text()):
         words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
         if words[0].lower() == ".subckt":
             nets.update(word.upper() for word in words[2:] if "=" not in word)
         elif words[0][0] in "cC":

@@ -17,9 +17,7 @@ cn inn 0 2p
 * one decision from reset
 * with the loaded clock node, the run stopped at a clock edge at ff_hot_3v0 unless reltol is 1e-4
 .option reltol=1e-4
-* edges on a 2^-40 s grid, so that the breakpoints that ngspice sums land exactly on them
-.param tick={2**-40}
-.func q(t) {floor(t/tick + 0.5)*tick}
+.include ../lib/grid.spice
 vclk clksrc 0 pulse(0 {vdrv} {q(0.3u)} {q(2n)} {q(2n)} {q(0.5u)} {q(1u)})
 rclk clksrc clk 1k
 cclk clk 0 5f

@@ -7,11 +7,7 @@
 rvexc vexcs vexc 100
 cibias ibias 0 1p
 
-* edge times are whole numbers of 2^-40 s ticks (q rounds to 0.9 ps), so that every breakpoint is exact. With
-* decimal times a source's next breakpoint could come out a few ulps early. The source then took the PH4 rise at
-* 135 us for the end of the previous period, and the first step crossed the whole edge and stopped the run.
-.param tick=9.094947017729282e-13
-.func q(t) {floor(t/tick + 0.5)*tick}
+.include grid.spice
 
 * four phases at the logic level, 4.6 us high in each 5 us slot, PH1 high at the start
 vph1 ph1s 0 pulse({vddd} 0 {q(4.6u)} {q(2n)} {q(2n)} {q(15.396u)} {q(20u)})
