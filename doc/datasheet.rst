@@ -119,7 +119,7 @@ the clamped output, not the imbalance.
 Characteristics
 ---------------
 
-Every figure below comes from the last whole run of ``make check`` (.ci/run in a fresh clone of main at 8a1170f), in
+Every figure below comes from the last whole run of ``make check`` (.ci/run in a fresh clone of main at 86c065f), in
 the bench and at the corner named. The whole-circuit benches simulate the drawn core as extracted (capacitance only)
 with the other blocks on the schematic; the block figures come from the schematic. None comes from the model, which
 is not built yet. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, MIM 1.1x), ff_hot (ff, 3.6 V, 85 C, MIM

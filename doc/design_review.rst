@@ -138,7 +138,7 @@ bench, figure or row that covers it. Rows marked open are on the pending list.
        at most 10 ns.
      - serious
      - Edges on a grid that ngspice's breakpoints hit exactly, a step limit per bench, one sample per condition (R22).
-     - doc/cpu_time.rst, from the last whole run: 1289 s on 8 cores, 132 CPU minutes of simulation
+     - doc/cpu_time.rst, from the last whole run: 1094 s on 8 cores, 106 CPU minutes of simulation
    * - R15
      - ``export PDK ?= ihp-sg13g2`` kept another kit's PDK from the environment, and xschem's rc file reads it.
      - serious
