@@ -29,7 +29,8 @@ and simulated as extracted.
 Each figure comes from the last whole run of `make check` (.ci/run in a fresh clone of main with an empty HOME, at
 commit 86c065f; the runs before it, at 8a1170f and 2259a7b, gave the same figures), every bench at every corner of
 its row. The whole-circuit benches simulate the extracted core (capacitance only) with the other blocks on the
-schematic; signoff's table still labels them "on the schematic", since those blocks are. Rows that are not met or not built are on the pending list, signoff/pending.
+schematic; signoff's table still labels them "on the schematic", since those blocks are. Rows that are not met or
+not built are on the pending list, signoff/pending.
 
 | Row of the specification | Limit | Figure | Bench |
 |---|---|---|---|
