@@ -1,0 +1,83 @@
+"""The model bench: block simulations at the corner, the model built from them, its gain against a transistor run of
+the whole circuit in the same corner, and the noise and dynamic range. Run by signoff as a command bench."""
+
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+from model import charge, noise, parameters
+from model.simulate import ROOT, Corner, DeckError, need
+
+DECKS = ROOT / "benches" / "model"
+
+
+def build(corner):
+    """The corner's circuit, from the capacitance, amplifier and switch runs."""
+    capacitances = corner.run(DECKS / "capacitance.sp")
+    operating = corner.run(DECKS / "ota_dc.sp")
+    switch = corner.run(DECKS / "switch.sp")
+    return parameters.circuit(capacitances, operating, corner.folder / "ota_dc.txt", switch)
+
+
+def agreement(model_gain, transistor_gain):
+    """Absolute difference of the model's gain from the transistors', in percent of the latter."""
+    if transistor_gain <= 0:
+        raise DeckError(f"the transistor gain is {transistor_gain:g} mV/fF")
+    return abs(model_gain - transistor_gain) / transistor_gain * 100
+
+
+def main():
+    try:
+        corner = Corner()
+        kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+        circuit = build(corner)
+
+        noisy = corner.run(DECKS / "noise.sp", noise.weights(circuit))
+        held = {phase: need(noisy, f"noise_held{phase}_uv", "noise") * 1e-6 for phase in (1, 2, 3, 4)}
+        terms = noise.terms(circuit, held, kelvin)
+        divider = need(noisy, "vcm_noise_uv", "noise")
+        divider_ktc = math.sqrt(noise.BOLTZMANN * kelvin / (need(noisy, "vcm_capacitance_pf", "noise") * 1e-12)) * 1e6
+        if not 0.5 < divider / divider_ktc < 2:
+            raise DeckError(f"the VCM divider shows {divider:.3g} uV against a kT/C of {divider_ktc:.3g} uV, so its "
+                            "resistors make no proper noise in .noise")
+
+        model_gain = charge.gain(circuit) * 1e-12
+        transistors = corner.run(DECKS / "gain.sp")
+        transistor_gain = need(transistors, "gain_transistor_mv_per_ff", "transistor gain")
+    except (DeckError, ValueError) as error:
+        print(f"error: model bench: {error}")
+        return 1
+
+    matrix = circuit.matrix(0.0, 0.0, 0)
+    index = charge.INDEX
+    figures = {
+        "gain_model_mv_per_ff": model_gain,
+        "gain_transistor_mv_per_ff": transistor_gain,
+        "gain_agreement_pct": agreement(model_gain, transistor_gain),
+        "cm_error_mv": need(transistors, "cm_error_mv", "transistor gain"),
+        "cf_pf": -matrix[index["sp"], index["outp"]] * 1e12,
+        "cg_pf": matrix[index["ap"], index["ap"]] * 1e12,
+        "amplifier_gain_db": 20 * math.log10(circuit.amplifier.gain(0.0)),
+        "amplifier_gain_swing_db": 20 * math.log10(min(circuit.amplifier.gain(1.28), circuit.amplifier.gain(-1.28))),
+        "injected_mid_fc": circuit.injection.charge(circuit.vcm) * 1e15,
+        "vcm_noise_uv": divider,
+        "vcm_ktc_uv": divider_ktc,
+        **{f"noise_phase{phase}_uv": terms[f"phase{phase}"] * 1e6 for phase in (1, 2, 3, 4)},
+        "noise_ktc_uv": terms["ktc"] * 1e6,
+        "noise_sample_uv": terms["sample"] * 1e6,
+        "noise_400hz_uv": terms["band"] * 1e6,
+        "dynamic_range_db": noise.dynamic_range(terms["band"]),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print("* the noise figures are an estimate from .noise of each phase's held node, with kT/C inside them")
+
+    # the parameters of this run, for the long records that make draws from the model
+    (corner.folder / "model.json").write_text(json.dumps(parameters.dump(circuit), indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
