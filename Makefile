@@ -16,7 +16,7 @@ XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x \
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlist logic layout plot couplings main sim check test crossings clean
+.PHONY: all netlist logic layout plot couplings main sim check test crossings flow clean
 
 all: netlist logic layout
 
@@ -54,6 +54,10 @@ couplings:
 
 main: all
 	python3 scripts/main_job.py
+
+# the trim logic through the kit's OpenROAD flow, timed at the slow and fast corners
+flow:
+	python3 scripts/flow.py build/flow
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

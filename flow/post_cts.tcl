@@ -1,0 +1,6 @@
+# port budgets move to the built tree, so the constraints are read again before the repair
+set ::clock_tree_built 1
+source $::env(LILCAP_SDC)
+
+repair_timing_helper
+detailed_placement

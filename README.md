@@ -55,7 +55,8 @@ not built are on the pending list, signoff/pending.
 | Trim logic in ngspice, two searches | no failed check | 0 failed | cosim, tt |
 | DRC, LVS and the planted layout fault of the core | | 0 errors, match, caught | lilcap_core configuration |
 | Dynamic range in 400 Hz, model against transistors | | pending: the model is not built | |
-| Logic bench and flow | | pending: not built | |
+| Trim logic after routing, slow and fast corners, 5 % derate | no routing violation, slacks at least 0 | 0 violations, setup 2.63 ns, hold 0.11 ns (`signoff sim`, not yet in a whole run) | flow |
+| Logic bench | | pending: not built | |
 
 The core's own phase-margin row (kind analog) is open with a 'tool:' reason on the pending list: signoff judges it
 only when every block in its bench is drawn, and the core's bias, drive rail, comparator and switch loads stay on the
@@ -88,8 +89,9 @@ The project needs `signoff`, the sign-off command of this workplace. It judges t
 locked rows of signoff/lilcap.limits.toml at every corner; only a last line of SIGNOFF PASS is signed off (SIGNOFF
 OPEN means that all that failed is on the pending list). It also needs ngspice 45 with the kit's OSDI models,
 xschem, Icarus Verilog 13 (for the logic in ngspice through d_cosim), KLayout 0.30 (it draws the core and runs the
-kit's DRC deck), Magic and Netgen (for signoff's extraction and LVS), the IHP SG13G2 kit in $PDK_ROOT, Python 3
-with NumPy, and GNU make. .ci/run installs what Debian's packages provide and stops with a message for the rest.
+kit's DRC deck), Magic and Netgen (for signoff's extraction and LVS), the IHP SG13G2 kit in $PDK_ROOT,
+OpenROAD-flow-scripts in $FLOW_HOME with Yosys and OpenROAD (for the trim logic's flow), Python 3 with NumPy, and
+GNU make. .ci/run installs what Debian's packages provide and stops with a message for the rest.
 
 ## Layout of the project
 
@@ -99,6 +101,7 @@ with NumPy, and GNU make. .ci/run installs what Debian's packages provide and st
 | spice/ | lilcap_core and lilcap_afe, hand SPICE above the leaves |
 | layout/ | the script that draws lilcap_core (build/gds/lilcap_core.gds, never committed) and the one that draws its picture |
 | rtl/ | lilcap_trim (search and code mux) and its d_cosim wrapper |
+| flow/ | configuration, constraints and hooks of the kit's OpenROAD flow for lilcap_trim, and its timing script |
 | benches/ | whole-circuit benches; benches/blocks/ the block benches; benches/lib/ shared sources and fixture |
 | scripts/ | measurements that the benches' post steps and command benches run, the main job and the CPU table |
 | signoff/ | the configurations (lilcap, and lilcap_core for the drawn core), the locked limits (unchanged copies) and the pending list |
