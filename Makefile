@@ -16,7 +16,7 @@ XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x \
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlist logic layout plot couplings main sim check test crossings clean
+.PHONY: all netlist logic logic-bench layout plot couplings main sim check test crossings clean
 
 all: netlist logic layout
 
@@ -35,6 +35,9 @@ logic: build/lilcap_trim_cosim.vvp
 build/lilcap_trim_cosim.vvp: $(RTL)
 	@mkdir -p build
 	iverilog -g2012 -o $@ -s lilcap_trim_cosim $(RTL)
+
+logic-bench:
+	python3 -m scripts.logic_bench
 
 layout: build/gds/lilcap_core.gds
 
