@@ -36,8 +36,9 @@ build/lilcap_trim_cosim.vvp: $(RTL)
 	@mkdir -p build
 	iverilog -g2012 -o $@ -s lilcap_trim_cosim $(RTL)
 
-logic-bench:
-	python3 -m scripts.logic_bench
+# the comparator table comes from the model, which simulates its blocks at the typical corner through signoff
+logic-bench: all
+	signoff sim $(CONFIG) logic --corner tt --out build/logic-bench
 
 layout: build/gds/lilcap_core.gds
 

@@ -1,6 +1,7 @@
 """The model bench: block simulations at the corner, the model built from them, its gain against a transistor run of
 the whole circuit in the same corner, and the noise and dynamic range. Run by signoff as a command bench."""
 
+import dataclasses
 import json
 import math
 import os
@@ -23,9 +24,9 @@ def build(corner):
 
 def agreement(model_gain, transistor_gain):
     """Absolute difference of the model's gain from the transistors', in percent of the latter."""
-    if transistor_gain <= 0:
-        raise DeckError(f"the transistor gain is {transistor_gain:g} mV/fF")
-    return abs(model_gain - transistor_gain) / transistor_gain * 100
+    if transistor_gain == 0:
+        raise DeckError("the transistor gain is 0, so no agreement can be given")
+    return abs(model_gain - transistor_gain) / abs(transistor_gain) * 100
 
 
 def main():
@@ -44,6 +45,7 @@ def main():
                             "resistors make no proper noise in .noise")
 
         model_gain = charge.gain(circuit) * 1e-12
+        sensor_gain = charge.gain(dataclasses.replace(circuit, bench_sensor=False)) * 1e-12
         transistors = corner.run(DECKS / "gain.sp")
         transistor_gain = need(transistors, "gain_transistor_mv_per_ff", "transistor gain")
     except (DeckError, ValueError) as error:
@@ -56,11 +58,12 @@ def main():
         "gain_model_mv_per_ff": model_gain,
         "gain_transistor_mv_per_ff": transistor_gain,
         "gain_agreement_pct": agreement(model_gain, transistor_gain),
+        "gain_model_sensor_mv_per_ff": sensor_gain,
         "cm_error_mv": need(transistors, "cm_error_mv", "transistor gain"),
         "cf_pf": -matrix[index["sp"], index["outp"]] * 1e12,
         "cg_pf": matrix[index["ap"], index["ap"]] * 1e12,
         "amplifier_gain_db": 20 * math.log10(circuit.amplifier.gain(0.0)),
-        "amplifier_gain_swing_db": 20 * math.log10(min(circuit.amplifier.gain(1.28), circuit.amplifier.gain(-1.28))),
+        "amplifier_gain_swing_db": 20 * math.log10(circuit.amplifier.swing_gain(1.28)),
         "injected_mid_fc": circuit.injection.charge(circuit.vcm) * 1e15,
         "vcm_noise_uv": divider,
         "vcm_ktc_uv": divider_ktc,
@@ -72,6 +75,8 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print("* gain_model is the model with the testbench's sensor, which moves its change from EXC whatever the summing")
+    print("* nodes do; gain_model_sensor has a capacitor for a sensor, which sees their common mode")
     print("* the noise figures are an estimate from .noise of each phase's held node, with kT/C inside them")
 
     # the parameters of this run, for the long records that make draws from the model

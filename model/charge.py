@@ -1,13 +1,17 @@
 """Four phases of one Lilcap sample in charge, each summing node with its common mode free."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import brentq
 
-NODES = ("sp", "sn", "outp", "outn", "ap", "an", "inp", "inn", "exc", "excb")
+NODES = ("sp", "sn", "outp", "outn", "ap", "an", "inp", "inn", "exc", "excb", "excp", "excn")
 INDEX = {name: number for number, name in enumerate(NODES)}
 CORE = ("sp", "sn", "outp", "outn", "ap", "an")
+DRIVEN = ("outp", "outn", "exc", "excb", "excp", "excn")
+
+# the testbench's sensor: 1 pF from EXC, and the change on 100 fF from a source at v(exc) (rest/2 + dC)/100 fF
+BENCH_COUPLING = 100e-15
 
 # closed switches of each phase: S_in, S_rst, S_cgo, S_cgi
 SWITCHES = {
@@ -45,6 +49,10 @@ class Amplifier:
 
     def common_mode(self, vod):
         return float(np.interp(vod, self.output, self.common))
+
+    def swing_gain(self, swing):
+        """The lower incremental gain of the two at +-swing."""
+        return min(self.gain(swing), self.gain(-swing))
 
     def gain(self, vod, span=0.05):
         """Incremental gain -d(vod)/d(vid) about vod."""
@@ -98,7 +106,12 @@ class Circuit:
     sensor: float = 1e-12
     pad: float = 3e-12
     trim_n: TrimArray = None
-    notes: dict = field(default_factory=dict)
+    bench_sensor: bool = True
+
+    def drives(self, rest, change):
+        """Each driven sensor node's level as a share of EXC."""
+        share = (rest / 2 + change) / BENCH_COUPLING if self.bench_sensor else 0.0
+        return {"exc": 1.0, "excp": share, "excn": -share}
 
     def matrix(self, rest, change, code):
         """Maxwell matrix of every node for a rest difference and a change dC (farads) and a 9-bit code."""
@@ -114,9 +127,15 @@ class Circuit:
             matrix[i, j] -= value
             matrix[j, i] -= value
 
-        # sensor
-        couple("exc", "inp", self.sensor + rest / 2 + change)
-        couple("exc", "inn", self.sensor - rest / 2 - change)
+        # sensor; the testbench's moves the same charge as a capacitor but ignores the summing nodes' common mode
+        if self.bench_sensor:
+            couple("exc", "inp", self.sensor)
+            couple("exc", "inn", self.sensor)
+            couple("excp", "inp", BENCH_COUPLING)
+            couple("excn", "inn", BENCH_COUPLING)
+        else:
+            couple("exc", "inp", self.sensor + rest / 2 + change)
+            couple("exc", "inn", self.sensor - rest / 2 - change)
         matrix[INDEX["inp"], INDEX["inp"]] += self.pad
         matrix[INDEX["inn"], INDEX["inn"]] += self.pad
 
@@ -149,7 +168,7 @@ def groups(phase):
 
 def floating(phase):
     """Groups that hold their charge in a phase: neither driven by the amplifier nor by the excitation."""
-    return [group for group in groups(phase) if not group & {"outp", "outn", "exc", "excb"}]
+    return [group for group in groups(phase) if not group & set(DRIVEN)]
 
 
 def capacitance(matrix, group):
@@ -158,10 +177,11 @@ def capacitance(matrix, group):
     return float(matrix[np.ix_(places, places)].sum())
 
 
-def settle(circuit, matrix, phase, previous, added=None, offset=0.0):
+def settle(circuit, matrix, phase, previous, added=None, offset=0.0, drives=None):
     """Node voltages at the end of a phase, from those at the end of the one before.
 
-    added: extra charge on a node's group ({node: coulombs}), offset: the amplifier's input error in this phase.
+    added: extra charge on a node's group ({node: coulombs}), offset: the amplifier's input error in this phase,
+    drives: the sensor sources' levels as a share of EXC.
     """
     held = floating(phase)
     charges = [sum(matrix[INDEX[name]] @ previous for name in group) + sum((added or {}).get(name, 0.0)
@@ -171,6 +191,8 @@ def settle(circuit, matrix, phase, previous, added=None, offset=0.0):
     def voltages(vod):
         volts = np.zeros(len(NODES))
         volts[INDEX["exc"]], volts[INDEX["excb"]] = exc * circuit.vexc, excb * circuit.vexc
+        for node, share in (drives or {}).items():
+            volts[INDEX[node]] = share * exc * circuit.vexc
         common = circuit.vcm + circuit.amplifier.common_mode(vod)
         for group in groups(phase):
             for output, level in (("outp", common + vod / 2), ("outn", common - vod / 2)):
@@ -211,15 +233,18 @@ def injected(circuit, before, after, volts):
     return added
 
 
-def sample(circuit, rest, change, code, offsets=None, charges=None, samples=2):
-    """Differential output at the end of phase 4 after a number of samples.
+def sample(circuit, rest, change, code, offsets=None, charges=None, samples=2, until=4):
+    """Differential output at the end of phase 4 (or of phase until) of the last of a number of samples.
 
     offsets: {phase: volts} added to the amplifier's input error; charges: {(phase, node): coulombs} left on a node
     when the phase ends, as noise. Both act in the last sample alone.
     """
     matrix = circuit.matrix(rest, change, code)
+    drives = circuit.drives(rest, change)
     volts = np.full(len(NODES), circuit.vcm)
     volts[INDEX["exc"]], volts[INDEX["excb"]] = circuit.vexc, 0.0
+    for node, share in drives.items():
+        volts[INDEX[node]] = share * circuit.vexc
     phase = 4
     for number in range(samples):
         last = number == samples - 1
@@ -229,8 +254,11 @@ def sample(circuit, rest, change, code, offsets=None, charges=None, samples=2):
                 for (ending, node), value in charges.items():
                     if ending == phase:
                         added[node] = added.get(node, 0.0) + value
-            volts = settle(circuit, matrix, following, volts, added, (offsets or {}).get(following, 0.0) if last else 0.0)
+            offset = (offsets or {}).get(following, 0.0) if last else 0.0
+            volts = settle(circuit, matrix, following, volts, added, offset, drives)
             phase = following
+            if last and phase == until:
+                break
     return volts[INDEX["outp"]] - volts[INDEX["outn"]]
 
 
