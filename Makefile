@@ -16,7 +16,7 @@ XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x \
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlist logic logic-bench layout plot couplings main sim check test crossings flow clean
+.PHONY: all netlist logic logic-bench layout plot couplings main sim check test crossings flow records clean
 
 all: netlist logic layout
 
@@ -73,7 +73,25 @@ check: all
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; \
+	runs=$$(ls -d build/signoff/lilcap/spec/model/*/ 2>/dev/null); \
+	if [ -z "$$runs" ]; then echo "no model bench runs under build/signoff/lilcap/spec/model"; status=1; \
+	else python3 -m model.records build/records-check $$runs || status=1; fi; \
 	python3 -m unittest discover -s tests -t . -v || status=1; \
+	exit $$status
+
+# outside CI: the model of every corner, its long records, and the datasheet's plots of them
+RECORD_CORNERS := tt ss_cold ff_hot ss_cold_mim_typ ff_hot_mim_typ
+
+records: all
+	@mkdir -p build/records; status=0; \
+	for corner in $(RECORD_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/records/$$corner \
+	    > build/records/$$corner.log 2>&1 || status=1; \
+	  tail -n 4 build/records/$$corner.log; \
+	done; \
+	python3 -m model.records build/records/out $(foreach corner,$(RECORD_CORNERS),build/records/$(corner)/spec/model/$(corner)) \
+	  || status=1; \
+	cp build/records/out/records.rst build/records/out/*.png doc/ || status=1; \
 	exit $$status
 
 test: check

@@ -73,14 +73,16 @@ def main():
         "noise_400hz_uv": terms["band"] * 1e6,
         "dynamic_range_db": noise.dynamic_range(terms["band"]),
     }
+    figures = {name: float(value) for name, value in figures.items()}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print("* gain_model is the model with the testbench's sensor, which moves its change from EXC whatever the summing")
     print("* nodes do; gain_model_sensor has a capacitor for a sensor, which sees their common mode")
     print("* the noise figures are an estimate from .noise of each phase's held node, with kT/C inside them")
 
-    # the parameters of this run, for the long records that make draws from the model
-    (corner.folder / "model.json").write_text(json.dumps(parameters.dump(circuit), indent=1))
+    # this run's parameters and figures, for the long records that make draws from the model
+    record = {"corner": corner.name, "parameters": parameters.dump(circuit), "figures": figures}
+    (corner.folder / "model.json").write_text(json.dumps(record, indent=1))
     return 0
 
 

@@ -44,7 +44,14 @@ class Amplifier:
             raise ValueError("the amplifier sweep needs at least 3 distinct output points")
 
     def error(self, vod):
-        """v(sp) - v(sn) at the output difference vod; held flat past the sweep."""
+        """v(sp) - v(sn) at the output difference vod. Past the sweep it goes on with the slope at the sweep's end,
+        so that an output driven past the swing keeps its sign, although the amplifier would clip it."""
+        if vod < self.output[0]:
+            slope = (self.input[1] - self.input[0]) / (self.output[1] - self.output[0])
+            return float(self.input[0] + slope * (vod - self.output[0]))
+        if vod > self.output[-1]:
+            slope = (self.input[-1] - self.input[-2]) / (self.output[-1] - self.output[-2])
+            return float(self.input[-1] + slope * (vod - self.output[-1]))
         return float(np.interp(vod, self.output, self.input))
 
     def common_mode(self, vod):
@@ -215,7 +222,7 @@ def settle(circuit, matrix, phase, previous, added=None, offset=0.0, drives=None
         volts = voltages(vod)
         return volts[INDEX["sp"]] - volts[INDEX["sn"]] - circuit.amplifier.error(vod) - offset
 
-    vod = brentq(residual, -3.5, 3.5, xtol=1e-12)
+    vod = brentq(residual, -100.0, 100.0, xtol=1e-12)
     return voltages(vod)
 
 

@@ -28,9 +28,12 @@ def thresholds(circuit):
         def output(rest):
             return charge.sample(circuit, rest, 0.0, code, samples=1)
 
-        low, high = guess - 40e-15, guess + 40e-15
+        # MIM corners move a step by 10%
+        span = 0.2 * abs(guess) + 40e-15
+        low, high = guess - span, guess + span
         if output(low) * output(high) > 0:
-            raise DeckError(f"code {code:03x}: the output does not cross zero within 40 fF of {guess * 1e15:g} fF")
+            raise DeckError(f"code {code:03x}: the output does not cross zero between {low * 1e15:g} and "
+                            f"{high * 1e15:g} fF")
         found[code] = brentq(output, low, high, xtol=1e-19)
     return found
 

@@ -1,0 +1,69 @@
+"""Plots of the model records for the datasheet."""
+
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+SIZE = (5.0, 3.2)
+DPI = 80
+
+
+def save(figure, folder, name, revision):
+    figure.text(0.99, 0.01, f"model, {revision}", ha="right", va="bottom", fontsize=6, color="grey")
+    figure.tight_layout()
+    figure.savefig(Path(folder) / name, dpi=DPI)
+    plt.close(figure)
+
+
+def draw(folder, records, figures, revision):
+    from model.records import STEPS_FF
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    for record in records:
+        axes.plot(STEPS_FF, record["outputs_v"], label=f"{record['corner']} ({record['gain_mv_per_ff']:.2f} mV/fF)")
+    axes.set_xlabel("dC (fF)")
+    axes.set_ylabel("OUTP - OUTN (V)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, folder, "gain_vs_dc.png", revision)
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    for record in records:
+        slope, intercept = np.polyfit(STEPS_FF, record["outputs_v"], 1)
+        fitted = slope * STEPS_FF + intercept
+        span = abs(fitted[-1] - fitted[0])
+        axes.plot(STEPS_FF, (record["outputs_v"] - fitted) / span * 100, label=record["corner"])
+    axes.set_xlabel("dC (fF)")
+    axes.set_ylabel("deviation (%FSO)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, folder, "nonlinearity.png", revision)
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    magnitudes = np.arange(256)
+    for record in records:
+        limits = record["limits_ff"]
+        line, = axes.plot(magnitudes, limits[:256], label=record["corner"])
+        axes.plot(magnitudes, limits[256:], color=line.get_color())
+    axes.set_xlabel("code magnitude (sign 0 above, sign 1 below)")
+    axes.set_ylabel("rest cancelled (fF)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, folder, "trim_transfer.png", revision)
+
+    corner = "tt" if "tt" in figures else sorted(figures)[0]
+    values = figures[corner]
+    names = ["phase1", "phase2", "phase3", "phase4", "ktc", "sample"]
+    labels = ["phase 1", "phase 2", "phase 3", "phase 4", "kT/C (inside)", "sample"]
+    heights = [values[f"noise_{name}_uv"] for name in names]
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.bar(labels, heights, color=["C0"] * 4 + ["C7", "C3"])
+    axes.set_ylabel("output noise (uV rms, differential)")
+    axes.set_title(f"{corner}: {values['noise_400hz_uv']:.0f} uV in 400 Hz, DR {values['dynamic_range_db']:.1f} dB",
+                   fontsize=9)
+    axes.tick_params(axis="x", labelsize=7)
+    save(figure, folder, "noise_terms.png", revision)
