@@ -113,6 +113,17 @@ def derate_pct(sdc):
     return round(min(margins), 6)
 
 
+def design_area(text):
+    """(cell area, core area) in um2, from the flow's last 'Design area' line."""
+    found = re.findall(r"^Design area (\d+(?:\.\d+)?) um\^2 (\d+(?:\.\d+)?)% utilization", text, re.M)
+    if not found:
+        raise FlowError("the flow's report has no design area")
+    cells, utilization = (float(value) for value in found[-1])
+    if utilization <= 0:
+        raise FlowError("the flow's report gives no utilization")
+    return cells, cells / (utilization / 100)
+
+
 def run(command, log, seconds, **settings):
     environment = {**os.environ, **settings}
     try:
@@ -186,12 +197,15 @@ def main(argv):
         setup = worst([slacks[0] for slacks, derate in corners.values()])
         hold = worst([slacks[1] for slacks, derate in corners.values()])
         derate = min(derate for slacks, derate in corners.values())
+        cells, core = design_area(read(work / "logs" / STAGES / "6_report.log"))
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"derate_pct = {derate:g}")
+    print(f"cell_area_um2 = {cells:.0f}")
+    print(f"core_area_um2 = {core:.0f}")
     print(f"flow: {time.monotonic() - start:.0f} s in {work}", file=sys.stderr)
     return 0
 

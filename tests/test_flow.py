@@ -114,5 +114,18 @@ class Derate(unittest.TestCase):
                 flow.derate_pct(sdc)
 
 
+class DesignArea(unittest.TestCase):
+    def test_last_line_counts(self):
+        text = "Design area 3322 um^2 33% utilization.\nDesign area 3453 um^2 35% utilization.\n"
+        cells, core = flow.design_area(text)
+        self.assertEqual(cells, 3453)
+        self.assertAlmostEqual(core, 3453 / 0.35)
+
+    def test_missing_or_garbled_fails(self):
+        for text in ("", "Design area many um^2 35% utilization.\n", "Design area 3453 um^2 0% utilization.\n"):
+            with self.assertRaises(flow.FlowError):
+                flow.design_area(text)
+
+
 if __name__ == "__main__":
     unittest.main()
