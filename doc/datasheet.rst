@@ -105,6 +105,35 @@ Ports
      - VDDD
      - search result, held until the next search
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply VDD
+     - 3.0 to 3.6 V
+   * - Logic supply VDDD
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - Bias current into IBIAS
+     - 10 uA
+   * - Excitation reference VEXC
+     - 2.0 V, through at most 100 Ohm
+   * - Sample rate
+     - 50 kS/s: PH1 to PH4 non-overlapping, each high 4.6 us in its 5 us slot
+   * - Sensor
+     - 1 pF + rest/2 + dC on INP and 1 pF - rest/2 - dC on INN from EXC, rest up to +-0.5 pF, 3 pF to ground at each
+       input, 4 pF on EXC
+   * - Load
+     - 2 pF per output, sampled in phase 4 and emptied in phase 2 (the next stage's filter); the comparator's input
+   * - Logic inputs
+     - TRIM, CODE_IN and the release of RST_N change between PH1 rises, at least 5 ns from one (the timing
+       constraint of the flow); they come from the hub's logic, which also makes the phases
+
 Output range and device voltages
 --------------------------------
 
@@ -119,96 +148,192 @@ the clamped output, not the imbalance.
 Characteristics
 ---------------
 
-Every figure below comes from the last whole run of ``make check`` (.ci/run in a fresh clone of main at 86c065f), in
-the bench and at the corner named. The whole-circuit benches simulate the drawn core as extracted (capacitance only)
-with the other blocks on the schematic; the block figures come from the schematic. None comes from the model, which
-is not built yet. Corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, MIM 1.1x), ff_hot (ff, 3.6 V, 85 C, MIM
-0.9x), and the ``*_mim_typ`` corners, the same with typical MIM.
+Every circuit figure comes from the last whole run of ``make check`` (.ci/run in a fresh clone of main, FINALRUN),
+in the bench and at the corner named. The whole-circuit benches simulate the drawn core as extracted (capacitance
+only) with the other blocks on the schematic. The block benches use the schematic. The model's rows come from the
+model bench, which builds the model from block simulations at the corner and runs the whole circuit on transistors
+beside it. The logic rows come from Icarus and from the kit's OpenROAD flow. Corners: tt (3.3 V, 27 C), ss_cold (ss,
+3.0 V, -40 C, MIM 1.1x), ff_hot (ff, 3.6 V, 85 C, MIM 0.9x), and the ``*_mim_typ`` corners, the same with typical
+MIM. The table below is generated from that run (scripts/datasheet.py) and holds every row of the specification and
+of the project, with the figure nearest its limit at each corner.
+
+.. include:: rows.rst
+
+The device_voltage row of the project is the one row not met. Its figure, 3.59 V at ff_hot, is the drain-source
+voltage of the amplifier's bottom current source while its folding node rises to VDD in the saturated first samples of
+a search. The kit rates drain-source voltage of a device that is off or saturated up to breakdown, and every gate
+oxide stays within 3.3 V (gate_voltage row). Three attempts are in the failure log.
+
+Gain and the MIM corners
+------------------------
+
+At typical MIM the gain is 16.15 to 16.17 mV/fF at every MOS, supply and temperature corner, about 1% above 16 mV/fF
+because the wiring of Cg's switched plate (about 41 fF a half to fixed nets in the extraction) carries its charge
+into Cf with Cg's. Cf is on chip and the sensor is not, so the gain follows 1/Cf over the MIM corners: 14.69 mV/fF at
+ss_cold (MIM 1.1x) and 17.95 mV/fF at ff_hot (0.9x) on transistors.
+
+A real sensor moves that spread further. The fixed 1 pF section of each trim array cancels the sensor's own 1 pF of
+common-mode charge at typical MIM only. At 1.1x it removes 0.2 pC more than the sensor brings, so the summing nodes
+fall by 28 mV in phase 2 (transistor run at ss_cold) and the sensor sees an excitation step of 2.028 V. The
+testbench's sensor moves its change from EXC through a source and does not see the summing nodes, so the transistor
+figures above leave this out. The model with a capacitor for a sensor gives 14.90 mV/fF at ss_cold and 17.68 mV/fF
+at ff_hot, +1.4% and -1.5% beside the testbench's sensor, and the same gain within 0.01% at typical MIM (model
+records, ``make records``).
+
+.. figure:: gain_vs_dc.png
+
+   Differential output against dC at rest 0 and code 0, model with a capacitor for a sensor, at five corners
+   (``make records``, revision bb2df8e).
+
+Linearity
+---------
+
+Over nine points the nonlinearity is at most 0.0016 %FSO on transistors (linearity bench). Over 161 points, 1 fF
+apart across +-80 fF, the model gives 0.0006 to 0.0021 %FSO at the five corners. The deviation is largest at the
+ends of the range, where the amplifier's gain falls from 80.6 dB at zero output to 79.1 dB at +-1.28 V (tt, .dc
+sweep of the model bench), and where the charge that S_cgo leaves on plate A grows with the plate's level.
+
+.. figure:: nonlinearity.png
+
+   Deviation from the least-squares line over 161 points, model, five corners (``make records``, revision bb2df8e).
+
+Offset before and after trim
+----------------------------
+
+Before trim, with code 0, the output reads -162.6, 0.002 and +162.6 fF at rests of -500, 0 and +500 fF (trim bench,
+tt). At +-500 fF the outputs are clamped, so these figures are the clamps and not the imbalance, which is the rest
+difference itself (250 fF of dC). At rest 0 the circuit's own offset is -0.65 to +0.68 fF over the 8 mismatch
+samples of the gain bench (mean of its +80 and -80 fF outputs). After trim the residual is at most 2.52 fF at rests
+of -500, 0 and +500 fF at tt, ss_cold and ff_hot, and at most 2.71 fF over the mismatch samples at +-500 fF (trim
+bench). The search truncates, so the residual lies between 0 and one step on the side of the rest.
+
+.. figure:: trim_transfer.png
+
+   Rest difference that each code cancels, all 512 codes, model at five corners (``make records``, revision
+   bb2df8e). The steps are 0.80 to 0.92 LSB of 5 fF at ff_hot (MIM 0.9x) and 1.08 to 1.19 LSB at ss_cold (1.1x),
+   monotonic at every corner, and the range covers +-1167 fF or more.
+
+Noise and dynamic range
+-----------------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise is an estimate. For
+each phase, .noise is run on the circuit held in that phase's configuration at its settled bias, and integrated from
+33 kHz to 10 GHz on the quantity that the switch opening at the end of the phase freezes: the charge of each summing
+node at the end of the resets of phases 1 and 3, plate A of Cg at the end of phase 2, and the output in phase 4.
+Noise below 33 kHz is left out because the reset 5 us before each use subtracts it (the double-sampling filter passes
+less than unity gain there). The model carries each frozen quantity through the four phases in charge to the output.
+Each phase term holds the amplifier's noise and the switches' thermal noise, whose integral is the kT/C of the held
+node. The kT/C line is that part alone, worked out from the measured capacitances, and is not added again. Each
+sample's noise is taken as independent and white up to 25 kHz, so the noise in 400 Hz is the sample's times
+sqrt(400/25000). The resistors of the VCM divider make noise in .noise: the VCM node reads 40 uV against a kT/C of
+36 uV at tt.
 
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
-     - Specification
-     - Figure
-     - Bench, corner
-   * - Gain at rest 0 and at rest +500 fF with its code
-     - 15.52 to 16.48 mV/fF
-     - 16.15 to 16.17 mV/fF; 16.145 to 16.178 over 8 mismatch samples
-     - gain, tt and both ``*_mim_typ``
-   * - Gain at the MIM extremes
-     - reported
-     - 14.69 mV/fF (ss_cold) to 17.95 mV/fF (ff_hot)
-     - gain
-   * - Nonlinearity, nine points over +-80 fF
-     - at most 0.5 %FSO
-     - 0.0016 %FSO at worst
-     - linearity, ff_hot
-   * - Offset before trim, rest -500, 0, +500 fF
-     - reported
-     - -162.6, 0.002 and +162.6 fF as read (clamped outputs at +-500 fF); -0.65 to +0.68 fF at rest 0 over the
-       8 mismatch samples of the gain bench (mean of its +80 and -80 fF outputs)
-     - trim, tt; gain, tt
-   * - Residual offset after trim, rest -500, 0, +500 fF
-     - at most 10 fF
-     - 2.52 fF at worst (codes -99, 0, 100 at tt; -91, 0, 91 at ss_cold; -110, 0, 110 at ff_hot)
-     - trim, tt
-   * - Residual offset after trim under mismatch, rest +-500 fF
-     - at most 10 fF
-     - 2.71 fF at worst over 6 samples
-     - trim, tt
-   * - Main function: trim at +300 fF, then 0, +-80 fF
-     - at most 12.4 fF
-     - 0.80 fF (code 60) at tt, 0.87 fF at worst
-     - function
-   * - Supply current at 3.3 V
-     - at most 160 uA
-     - 105.7 uA
-     - current, tt
-   * - Settling after power-up
-     - at most 200 us
-     - 79.5 us at every corner
-     - powerup
-   * - OTA phase margin, phase 4, extracted core
-     - at least 55 deg
-     - 113.2 deg at worst
-     - stability, ss_cold
-   * - OTA phase margin, reset with 0.5 pF
-     - at least 45 deg
-     - 78.4 deg at worst
-     - stability, ff_hot
-   * - Common-mode loop margin, phases 4 and 3
-     - at least 45 deg
-     - 75.7 deg at worst
-     - stability, ss_cold
-   * - Drive rail loop margin
-     - at least 45 deg
-     - 81.3 deg at worst (0.2 V of headroom at VDD = 3.0 V)
-     - stability, ss_cold
-   * - Largest gate-oxide voltage of an hv MOS
-     - at most 3.3 V
-     - 3.10 V
-     - stress, ff_hot
-   * - Largest junction forward bias, supplies settled
-     - at most 0.3 V
-     - 0.26 V; 0.55 to 0.79 V during the supply ramp, at nanoamperes, reported
-     - stress
-   * - Largest drain-source voltage of an hv MOS
-     - at most 3.3 V (the project's device-voltage row)
-     - 3.59 V, not met: the amplifier's bottom source while the folding node rises to VDD in a search
-     - stress, ff_hot
+   * - Term, uV rms differential at the output
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Phase 1, summing-node charge at the end of the reset
+     - 1095
+     - 910
+     - 1298
+   * - Phase 2, plate A of Cg
+     - 649
+     - 525
+     - 774
+   * - Phase 3, summing-node charge at the end of the reset
+     - 94
+     - 79
+     - 108
+   * - Phase 4, output
+     - 233
+     - 195
+     - 265
+   * - kT/C alone (inside the terms above)
+     - 983
+     - 804
+     - 1168
+   * - One sample
+     - 1298
+     - 1071
+     - 1538
+   * - In 400 Hz
+     - 164
+     - 136
+     - 195
+   * - Dynamic range, +-1.28 V full-scale sine
+     - 74.8 dB
+     - 76.5 dB
+     - 73.4 dB
 
-The gain sits about 1% above 16 mV/fF because the wiring of Cg's switched plate (about 41 fF a half to fixed nets in
-the extraction) carries its charge into Cf together with Cg. The trim steps are 0.88 to 1.10 LSB over the MIM
-corners, so the truncated residual can reach 3.0 fF at cap wcs. The noise and the dynamic range are not given yet:
-the model is still to be built.
+Referred to the input, 164 uV in 400 Hz at 16.16 mV/fF is 10 aF rms. The reset of phase 1 dominates: its kT/C on the
+6.7 pF of a summing node with its sensor is multiplied by (Cf + Cs)/Cf and by Cg/Cf on the way out. The 76 dB stretch
+row needs that reset sample subtracted, a mode this design does not have.
+
+.. figure:: noise_terms.png
+
+   Noise terms at tt, model bench (``make records``, revision bb2df8e).
+
+Logic
+-----
+
+The self-checking bench of lilcap_trim runs every rest of the model's comparator table (a 0.5 fF grid over
++-500 fF, the sign boundary, both sides of several code thresholds and rests past the range) through four
+sequences: a search with TRIM raised at ten points inside a sample, RST_N during a search, TRIM dropped mid-search,
+and a short TRIM glitch. The table comes from the model built at tt. The reset test drives every input to 0, 1, X or
+Z before and during reset and counts unknown output bits after it. After the kit's OpenROAD flow the logic is routed
+with no violation and timed at the slow and the fast corner with a 5% derate on cell and net delays.
+
+Supply current and start-up
+---------------------------
+
+The supply current at 3.3 V, tt, is 105.7 uA in normal operation (current bench, four samples). From supplies, bias
+and VEXC ramping from 0 in 10 us, the output is within 32 mV of its final value and its common mode within 50 mV of
+VCM after 79.5 us at every corner (powerup bench).
 
 Area
 ----
 
 The drawn core (amplifier, common-mode feedback, the 40-unit Cf and Cg array with its dummy ring, and the eight
 switches that touch the summing nodes, the Cg plates and the outputs) measures 35,287 um2 in its bounding box
-(lilcap_core configuration, last whole run). The other blocks are not drawn, so the macro's area is not given.
+(lilcap_core configuration, FINALRUN). The rest of the macro is not drawn. Its area is estimated at AREAMACRO
+(scripts/area.py): the core as drawn, the logic as the flow placed it (LOGICAREA at its utilization), the kit's
+cells by their size, each MIM capacitor by its area and a fifth more, and every MOS and resistor by its area times
+the ratio that the drawn core shows between its own area less its MIM and its devices (CORERATIO).
 
 .. image:: lilcap_core.png
    :width: 600
+
+Comparison with the reference design
+------------------------------------
+
+The technique is that of Park et al., "Low Noise and Low Power IC Using Opamp Sharing Technique for Capacitive
+Micro-Sensor Sensing Platform" (a Korean sensor journal, 2017; title in its own English), sections 2.1.2 and 2.1.3.
+Its figures are measured on silicon in 0.18 um CMOS (section 3 and Table 1). Lilcap's come from simulation as named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Park et al.
+     - Lilcap
+   * - Sensitivity
+     - 2.5 mV/fF (section 3.2.1)
+     - 16.16 mV/fF (gain bench, tt)
+   * - Nonlinearity
+     - 2.46 %FSO (section 3.2.1)
+     - 0.0016 %FSO over 9 points (linearity bench), 0.0021 %FSO over 161 (model)
+   * - Input-referred noise in 400 Hz
+     - 0.164 aF rms (section 3.2.2)
+     - 10 aF rms, an estimate (model, tt)
+   * - Power at 3.3 V
+     - 1.02 mW, 310 uA (section 4)
+     - 0.35 mW, 105.7 uA (current bench, tt)
+   * - Offset trim
+     - 10-bit capacitor array of about 21 fF units, binary search, +-21 pF (sections 2.1.3 and 4)
+     - 9-bit differential array of 2.5 fF units, binary search, +-1.27 pF of C+ - C- (model records)
+
+The paper's noise comes from a spectrum analyser on silicon and Lilcap's from .noise, so the two are not measured
+alike.

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation, later by a second reading of the
-plan and the specification, and then once more against the first whole circuit and its CI run (R12 to R24). Each row below is a case that broke the plan, the fix that the design carries, and the
+plan and the specification, then against the first whole circuit and its CI run (R12 to R24), and last
+against the model, the logic bench and the flow (R25 to R27). Each row below is a case that broke the plan, the fix that the design carries, and the
 bench, figure or row that covers it. Rows marked open are on the pending list.
 
 .. list-table::
@@ -117,8 +118,8 @@ bench, figure or row that covers it. Rows marked open are on the pending list.
      - minor
      - DONE clears at the first PH1 rise with TRIM low while CODE_OUT is held; a new search needs TRIM low across
        at least one PH1 rise.
-     - the project's row search_in_ngspice (cosim bench: two searches, DONE low between them); the logic bench
-       around the model is not built yet (pending)
+     - the project's row search_in_ngspice (cosim bench: two searches, DONE low between them); the logic bench's
+       TRIM-dropped and reset sequences
    * - R12
      - With the drive rail at 3.1 V and VDD = 3.0 V at ss_cold, the pass device is in dropout and the rail's loop has
        no crossover, so drive_phase_margin cannot be measured there.
@@ -196,3 +197,30 @@ bench, figure or row that covers it. Rows marked open are on the pending list.
      - minor
      - It fails unless the 0, +80 and -80 fF steps are each measured after DONE.
      - tests/test_measure.py (a run with one step missing must fail)
+   * - R25
+     - The testbench's sensor moves its change through 100 fF from a source at v(exc) (rest/2 + dC)/100 fF, so the
+       summing nodes' common mode does not act on it. At the MIM corners the fixed 1 pF sections leave 0.2 pC of
+       common-mode charge, the summing nodes move by 28 mV in phase 2 (ss_cold, transistor run), and a real sensor's
+       gain moves by +1.4% and -1.5% that the transistor benches leave out. The model with a capacitor for a sensor
+       disagreed with the transistors by 1.4% and 1.5% at ss_cold and ff_hot until it carried the testbench's
+       sensor.
+     - minor
+     - The model carries both: the testbench's sensor for the agreement with the transistors, a capacitor for the
+       records and the datasheet. The gain rows at typical MIM are unaffected (the two agree within 0.01%).
+     - model bench prints ``gain_model_sensor_mv_per_ff`` beside ``gain_model_mv_per_ff``; tests/test_model.py (an
+       unmatched fixed section moves the gain with a capacitor sensor only); datasheet, gain and the MIM corners
+   * - R26
+     - The noise held by the phase-1 reset was first taken as v(sp) alone. S_in's thermal noise moves charge between
+       the pad and the summing node, inside one held charge, so it counted about 4 times the frozen noise and gave
+       64 dB.
+     - serious
+     - The held quantity of each reset is the charge of the whole held group (pad, summing node, Cf to the output)
+       over its capacitance, with weights from the model's capacitance matrix at the corner.
+     - model bench; tests/test_model.py (kT/C of the resets, plate noise through Cg/Cf)
+   * - R27
+     - TRIM, CODE_IN and the release of RST_N reach the search registers straight from the hub, so an edge close to
+       a PH1 rise could reach some registers in one sample and others in the next.
+     - minor
+     - They come from the hub's logic, which also makes the phases; the datasheet asks that they change between PH1
+       rises, at least 5 ns from one, and the flow times them to that. No synchroniser, which would add a sample.
+     - flow bench (input constraints in flow/lilcap_trim.sdc); logic bench raises TRIM at ten points inside a sample

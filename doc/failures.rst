@@ -261,3 +261,29 @@ Control lines side by side
 Stability step with the chained plate A
    The step of the stability bench stopped at its first time point at IBIAS at tt, with the 1 GH fixture inductors
    in place. It runs at reltol 1e-4.
+
+Model
+-----
+
+Noise held by the phase-1 reset
+   The model bench first took the noise that the phase-1 reset leaves as .noise of v(sp) - v(sn). That counts S_in's
+   thermal noise, which only moves charge between the pad and the summing node, inside the charge that the reset
+   freezes: 160 uV held, 4.4 mV at the output, 64 dB (tt, schematic core). The held quantity is now the frozen
+   charge of pad, summing node and Cf over their capacitance, weighted from the model's capacitance matrix: 40 uV
+   held, 74.8 dB.
+
+Model agreement at the MIM corners
+   With a capacitor for a sensor the model read 14.90 and 17.68 mV/fF at ss_cold and ff_hot against 14.69 and
+   17.95 on transistors, 1.4% and 1.5% apart, past the 1% row. The summing nodes do move by 28 mV at ss_cold in the
+   transistor run, as the model says, but the testbench's sensor moves its change from a source and ignores them.
+   The model now carries the testbench's sensor for the agreement (0.03% at worst) and keeps the capacitor for the
+   records and the datasheet.
+
+Excitation swap as the model's planted fault
+   Swapping EXC and EXCB on the INN trim array saturates both outputs, and the transistor run of the model bench
+   had not ended after 10 minutes at tt. The planted fault of the model is S_in reset by PH2, which loses the sensor
+   charge without saturating anything: gain_agreement_pct reads about 1.5e7 % and the run takes about 2 minutes.
+
+Comparator table at the MIM corners
+   The table's search for each code's threshold looked within 40 fF of the nominal 5 fF a step, and missed code 97
+   at ss_cold, where a step is 10% larger. It now looks within a fifth of the nominal rest and 40 fF either side.
