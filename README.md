@@ -81,7 +81,9 @@ make check
 ```
 
 One bench at one corner: `make sim BENCH=gain CORNER=ss_cold`. Every block bench at the four crossing corners,
-outside CI (about 45 minutes): `make crossings`.
+outside CI (about 45 minutes): `make crossings`. The model's long records (161-point linearity, the trim transfer
+over all 512 codes and the gain against dC at five corners) and the datasheet's plots of them, outside CI (about
+8 minutes): `make records`. The logic's bench alone: `make logic-bench`; its flow alone: `make flow`.
 
 ## Tools
 
@@ -90,8 +92,9 @@ locked rows of signoff/lilcap.limits.toml at every corner; only a last line of S
 OPEN means that all that failed is on the pending list). It also needs ngspice 45 with the kit's OSDI models,
 xschem, Icarus Verilog 13 (for the logic in ngspice through d_cosim), KLayout 0.30 (it draws the core and runs the
 kit's DRC deck), Magic and Netgen (for signoff's extraction and LVS), the IHP SG13G2 kit in $PDK_ROOT,
-OpenROAD-flow-scripts in $FLOW_HOME with Yosys and OpenROAD (for the trim logic's flow), Python 3 with NumPy, and
-GNU make. .ci/run installs what Debian's packages provide and stops with a message for the rest.
+OpenROAD-flow-scripts in $FLOW_HOME with Yosys and OpenROAD (for the trim logic's flow), Python 3 with NumPy,
+SciPy and Matplotlib (the model and its plots), and GNU make. .ci/run installs what Debian's packages and PyPI
+provide and stops with a message for the rest.
 
 ## Layout of the project
 
@@ -100,14 +103,15 @@ GNU make. .ci/run installs what Debian's packages provide and stops with a messa
 | xschem/ | leaf cells, one xschem schematic each, with the reason for each size beside the device |
 | spice/ | lilcap_core and lilcap_afe, hand SPICE above the leaves |
 | layout/ | the script that draws lilcap_core (build/gds/lilcap_core.gds, never committed) and the one that draws its picture |
+| model/ | the behavioural model: charge equations of the four phases, its parameters from block simulations at the corner, noise, the model bench, the comparator table of the logic bench, the records and their plots |
 | rtl/ | lilcap_trim (search and code mux) and its d_cosim wrapper |
 | flow/ | configuration, constraints and hooks of the kit's OpenROAD flow for lilcap_trim, and its timing script |
-| benches/ | whole-circuit benches; benches/blocks/ the block benches; benches/lib/ shared sources and fixture |
-| scripts/ | measurements that the benches' post steps and command benches run, the main job and the CPU table |
+| benches/ | whole-circuit benches; benches/blocks/ the block benches; benches/model/ the model's block runs; benches/logic/ the logic's bench and reset test; benches/lib/ shared sources and fixture |
+| scripts/ | measurements that the benches' post steps and command benches run, the logic bench and the flow, the main job, the CPU table, the datasheet's row table and the area estimate |
 | signoff/ | the configurations (lilcap, and lilcap_core for the drawn core), the locked limits (unchanged copies) and the pending list |
 | crossings/ | the crossing corners, a configuration that CI does not run |
-| doc/ | datasheet, design review, failure log, crossing corners, CPU time, the layout's picture |
-| tests/ | tests of the measurements, planted faults |
+| doc/ | datasheet and its generated row table, model records, design review, failure log, crossing corners, CPU time, plots |
+| tests/ | tests of the measurements and the model, planted faults, test inputs in tests/cases/ |
 
 The macro's own documents are doc/datasheet.rst, doc/design_review.rst, doc/failures.rst, doc/crossings.rst and
 doc/cpu_time.rst. doc/lilcap_core.png is drawn by KLayout from the script's GDS (`make plot`).
