@@ -52,13 +52,15 @@ bench, figure or row that covers it. Rows marked open are on the pending list.
      - serious
      - Budget corrected; the model takes .noise in all four phase configurations; the stretch needs the phase-1
        reset sample subtracted, a later mode.
-     - model bench, dynamic_range row (not built, pending)
+     - model bench prints each phase's term and kT/C; dynamic_range row at tt (74.8 dB, model bench, revision
+       bb2df8e); the stretch row is missed as the review said (73.4 to 76.5 dB over the corners)
    * - R6
      - A model that takes capacitances from the netlist geometry is about 10% off the transistors at ss_cold and
        ff_hot, where MIM density is 1.1x and 0.9x.
      - serious
      - The model bench measures each capacitance at its corner.
-     - model_gain_agreement row at ss_cold and ff_hot (not built, pending)
+     - model bench prints ``cf_pf``: 1.099 pF at ss_cold (cap wcs) and 0.901 pF at ff_hot; model_gain_agreement
+       row at tt, ss_cold and ff_hot
    * - R7
      - With the usual pin naming the gain prints -16 mV/fF, and crossing Cg to mend the sign amplifies offset and
        flicker by 9.

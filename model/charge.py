@@ -128,11 +128,7 @@ class Circuit:
         matrix[np.ix_(places, places)] = self.core
 
         def couple(first, second, value):
-            i, j = INDEX[first], INDEX[second]
-            matrix[i, i] += value
-            matrix[j, j] += value
-            matrix[i, j] -= value
-            matrix[j, i] -= value
+            add_capacitor(matrix, INDEX[first], INDEX[second], value)
 
         # sensor; the testbench's moves the same charge as a capacitor but ignores the summing nodes' common mode
         if self.bench_sensor:
@@ -154,6 +150,14 @@ class Circuit:
             couple(node, "excb", to_excb)
             matrix[INDEX[node], INDEX[node]] += array.total - to_exc - to_excb
         return matrix
+
+
+def add_capacitor(matrix, first, second, value):
+    """A capacitor between two rows of a Maxwell matrix."""
+    matrix[first, first] += value
+    matrix[second, second] += value
+    matrix[first, second] -= value
+    matrix[second, first] -= value
 
 
 def groups(phase):

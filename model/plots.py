@@ -12,6 +12,13 @@ SIZE = (5.0, 3.2)
 DPI = 80
 
 
+def label(axes, x, y):
+    axes.set_xlabel(x)
+    axes.set_ylabel(y)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+
+
 def save(figure, folder, name, revision):
     figure.text(0.99, 0.01, f"model, {revision}", ha="right", va="bottom", fontsize=6, color="grey")
     figure.tight_layout()
@@ -25,10 +32,7 @@ def draw(folder, records, figures, revision):
     figure, axes = plt.subplots(figsize=SIZE)
     for record in records:
         axes.plot(STEPS_FF, record["outputs_v"], label=f"{record['corner']} ({record['gain_mv_per_ff']:.2f} mV/fF)")
-    axes.set_xlabel("dC (fF)")
-    axes.set_ylabel("OUTP - OUTN (V)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
+    label(axes, "dC (fF)", "OUTP - OUTN (V)")
     save(figure, folder, "gain_vs_dc.png", revision)
 
     figure, axes = plt.subplots(figsize=SIZE)
@@ -37,10 +41,7 @@ def draw(folder, records, figures, revision):
         fitted = slope * STEPS_FF + intercept
         span = abs(fitted[-1] - fitted[0])
         axes.plot(STEPS_FF, (record["outputs_v"] - fitted) / span * 100, label=record["corner"])
-    axes.set_xlabel("dC (fF)")
-    axes.set_ylabel("deviation (%FSO)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
+    label(axes, "dC (fF)", "deviation (%FSO)")
     save(figure, folder, "nonlinearity.png", revision)
 
     figure, axes = plt.subplots(figsize=SIZE)
@@ -49,10 +50,7 @@ def draw(folder, records, figures, revision):
         limits = record["limits_ff"]
         line, = axes.plot(magnitudes, limits[:256], label=record["corner"])
         axes.plot(magnitudes, limits[256:], color=line.get_color())
-    axes.set_xlabel("code magnitude (sign 0 above, sign 1 below)")
-    axes.set_ylabel("rest cancelled (fF)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
+    label(axes, "code magnitude (sign 0 above, sign 1 below)", "rest cancelled (fF)")
     save(figure, folder, "trim_transfer.png", revision)
 
     corner = "tt" if "tt" in figures else sorted(figures)[0]

@@ -17,15 +17,8 @@ def ideal_core(extra_sp_outp=0.0):
     matrix = np.zeros((6, 6))
     places = {name: number for number, name in enumerate(charge.CORE)}
 
-    def couple(first, second, value):
-        i, j = places[first], places[second]
-        matrix[i, i] += value
-        matrix[j, j] += value
-        matrix[i, j] -= value
-        matrix[j, i] -= value
-
     for summing, output, plate in (("sp", "outp", "ap"), ("sn", "outn", "an")):
-        couple(summing, output, CF + extra_sp_outp)
+        charge.add_capacitor(matrix, places[summing], places[output], CF + extra_sp_outp)
         matrix[places[plate], places[plate]] += CG
     return matrix
 
