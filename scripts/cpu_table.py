@@ -31,7 +31,7 @@ def runs(configuration):
     if not spec.is_dir():
         raise TableError(f"{spec} is missing")
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        for point in sorted(path for path in bench.rglob("*") if path.is_dir() and any(path.glob("*.log"))):
+        for point in sorted(path for path in bench.iterdir() if path.is_dir()):
             table.setdefault(bench.name, {})[str(point.relative_to(bench))] = analysis_seconds(point)
     return table
 

@@ -74,15 +74,19 @@ def read_values(path):
     return found
 
 
+def number(value):
+    return f"{value:.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
+
+
 def cell(row, corners, corner):
     values = corners.get(corner)
     if not values:
         return ""
-    low, high = f"{min(values):.4g}", f"{max(values):.4g}"
+    low, high = number(min(values)), number(max(values))
     if ("min" in row) == ("max" in row) and low != high:
         text = f"{low} to {high}"
     else:
-        text = f"{worst(row, values):.4g}"
+        text = number(worst(row, values))
     return f"{text} ({len(values)})" if len(values) > 1 else text
 
 

@@ -66,7 +66,7 @@ class Datasheet(unittest.TestCase):
                 self.assertEqual(datasheet.cell({"max": 10}, values["offset"], "tt"), "2.5 (2)")
                 self.assertEqual(datasheet.cell({"min": 0}, values["offset"], "tt"), "0.5 (2)")
                 self.assertEqual(datasheet.cell({"max": 10}, values["offset"], "ss_cold"), "1")
-                self.assertEqual(datasheet.cell({}, values["area"], "other"), "3.5e+04")
+                self.assertEqual(datasheet.cell({}, values["area"], "other"), "35000")
 
     def test_garbled_or_missing_values_fail(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -27,17 +27,18 @@ and simulated as extracted.
 ## Results
 
 Each figure comes from the last whole run of `make check` (.ci/run in a fresh clone of main with an empty HOME, at
-commit 86c065f; the runs before it, at 8a1170f and 2259a7b, gave the same figures), every bench at every corner of
-its row. The whole-circuit benches simulate the extracted core (capacitance only) with the other blocks on the
-schematic; signoff's table still labels them "on the schematic", since those blocks are. Rows that are not met or
-not built are on the pending list, signoff/pending.
+commit dc1d732), every bench at every corner of its row. The whole-circuit benches simulate the extracted core
+(capacitance only) with the other blocks on the schematic; signoff's table still labels them "on the schematic",
+since those blocks are. The model's rows come from the model bench, which builds the model from block simulations at
+the corner and runs the whole circuit on transistors beside it. The datasheet, doc/datasheet.rst, gives every row at
+every corner (doc/rows.rst, generated from that run). Rows that are not met are on the pending list, signoff/pending.
 
 | Row of the specification | Limit | Figure | Bench |
 |---|---|---|---|
 | Gain, typical MIM | 15.52 to 16.48 mV/fF | 16.16 (tt), 16.17 (ss_cold_mim_typ), 16.15 (ff_hot_mim_typ), at rest 0 and at rest +500 fF with its code | gain |
 | Gain under mismatch, 8 samples | 15.52 to 16.48 mV/fF | 16.145 to 16.178 | gain, tt |
-| Gain at the MIM extremes, reported | none | 14.69 (ss_cold) to 17.95 (ff_hot) | gain |
-| Nonlinearity, nine points over +-80 fF | at most 0.5 %FSO | 0.0008 (tt), 0.0015 (ss_cold), 0.0016 (ff_hot) | linearity |
+| Gain at the MIM extremes, reported | none | 14.69 (ss_cold) to 17.95 (ff_hot); 14.90 to 17.68 with a capacitor for a sensor (model) | gain; model |
+| Nonlinearity, nine points over +-80 fF | at most 0.5 %FSO | 0.0008 (tt), 0.0015 (ss_cold), 0.0016 (ff_hot); 0.0021 at worst over 161 points (model records) | linearity |
 | Residual offset after trim, rest -500, 0, +500 fF | at most 10 fF | at most 2.52 (tt), 0.17 (ss_cold), 2.31 (ff_hot) | trim |
 | Residual offset under mismatch, 6 samples at +-500 fF | at most 10 fF | at most 2.71 | trim, tt |
 | Main function, trim at +300 fF, then 0, +-80 fF | at most 12.4 fF | 0.80 (tt), 0.87 (ss_cold_mim_typ), 0.80 (ff_hot_mim_typ) | function |
@@ -47,16 +48,18 @@ not built are on the pending list, signoff/pending.
 | OTA phase margin, reset | at least 45 deg | 78.8 (tt), 79.0 (ss_cold), 78.4 (ff_hot) | stability |
 | Common-mode loop margin, phases 4 and 3 | at least 45 deg | 76.3 (tt), 75.7 (ss_cold), 76.8 (ff_hot) | stability |
 | Drive rail loop margin | at least 45 deg | 83.9 (tt), 81.3 (ss_cold), 85.9 (ff_hot) | stability |
+| Dynamic range in 400 Hz, an estimate from .noise per phase with kT/C | at least 70 dB (76 stretch) | 74.8 dB (tt); 164 uV rms differential in 400 Hz | model |
+| Model gain against the transistors | at most 1% | 0.002 (tt), 0.027 (ss_cold), 0.012 (ff_hot) % | model |
+| Logic bench around the model, failed and made checks | 0 failed, at least 1000 made | 0 failed of 232,903 | logic |
+| Reset test in Icarus, unknown output bits | 0 | 0 | logic |
+| Trim logic after routing, slow and fast corners, 5% derate | no violation, slacks at least 0 | 0 violations, setup 2.63 ns, hold 0.11 ns | flow |
 | Largest gate-oxide voltage of an hv MOS (the project's row) | at most 3.3 V | 2.96 (tt), 2.97 (ss_cold), 3.10 (ff_hot) | stress |
 | Largest junction forward bias once the supplies settle (the project's row) | at most 0.3 V | 0.20 (tt), 0.20 (ss_cold), 0.26 (ff_hot) | stress |
 | Largest \|Vgs\|, \|Vgd\| or \|Vds\| of an hv MOS (the project's row) | at most 3.3 V | 3.59 V at ff_hot, pending | stress |
 | Couplings of each half, 2 C(S-OUT) + C(S-A) + C(A-OUT) (the project's row) | at most 6 fF | 4.01 (P), 3.82 (N) | couplings, extracted |
-| Core area, reported | none | 35,287 um2 (bounding box) | lilcap_core |
+| Core area, reported | none | 35,287 um2 (bounding box); the macro about 0.11 mm2, an estimate | lilcap_core; scripts/area.py |
 | Trim logic in ngspice, two searches | no failed check | 0 failed | cosim, tt |
-| DRC, LVS and the planted layout fault of the core | | 0 errors, match, caught | lilcap_core configuration |
-| Dynamic range in 400 Hz, model against transistors | | pending: the model is not built | |
-| Trim logic after routing, slow and fast corners, 5 % derate | no routing violation, slacks at least 0 | 0 violations, setup 2.63 ns, hold 0.11 ns (`signoff sim`, not yet in a whole run) | flow |
-| Logic bench | | pending: not built | |
+| DRC, LVS and the planted faults | | 0 errors, match; the four faults caught (two circuit, one layout, one logic) | both configurations |
 
 The core's own phase-margin row (kind analog) is open with a 'tool:' reason on the pending list: signoff judges it
 only when every block in its bench is drawn, and the core's bias, drive rail, comparator and switch loads stay on the
@@ -69,11 +72,10 @@ every bench at every corner of that run are in doc/cpu_time.rst (generated by sc
 
 Two commands on a fresh machine with the tools below. The first runs the main job, the whole circuit at the typical
 corner: a trim by the logic at a rest difference of +300 fF, then 0, +80 and -80 fF, printed as a table (its bench,
-function at tt, took 175 to 222 CPU seconds in the last three whole runs). The second runs the tests: it builds everything,
+function at tt, took 185 CPU seconds in the last whole run). The second runs the tests: it builds everything,
 draws the core, runs `signoff run` on each configuration in signoff/, prints the pending list and runs the project's
-own tests; it is what CI runs. The last whole run took 1094 s on 8 cores, with 106 CPU minutes of simulation (the
-two before it, 1289 s and 1092 s); on a 2-core machine that simulation alone is about 55 to 66 minutes, an estimate
-from those CPU seconds, not a run.
+own tests; it is what CI runs. The last whole run took 1209 s on 8 cores, with 115 CPU minutes of simulation and
+126 CPU minutes in all; on a 2-core machine that is about 65 minutes, an estimate from those CPU seconds, not a run.
 
 ```
 make main
