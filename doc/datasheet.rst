@@ -189,9 +189,9 @@ Linearity
 ---------
 
 Over nine points the nonlinearity is at most 0.0016 %FSO on transistors (linearity bench). Over 161 points, 1 fF
-apart across +-80 fF, the model gives 0.0006 to 0.0021 %FSO at the five corners. The deviation is largest at the
-ends of the range, where the amplifier's gain falls from 80.6 dB at zero output to 79.1 dB at +-1.28 V (tt, .dc
-sweep of the model bench), and where the charge that S_cgo leaves on plate A grows with the plate's level.
+apart across +-80 fF, the model gives 0.0006 to 0.0021 %FSO at the five corners, largest at -80 fF at every corner.
+Over the range the amplifier's gain falls from 80.6 dB at zero output to 79.1 dB at +-1.28 V (tt, .dc sweep of the
+model bench).
 
 .. figure:: nonlinearity.png
 
@@ -304,8 +304,11 @@ cells by their size, each MIM capacitor by its area and a fifth more, and every 
 the ratio that the drawn core shows between its own area less its MIM and its devices (22). Of the estimate, 24,900 um2 are the MIM capacitors outside the core (most of them the drive rail's
 20 pF and the VEXC and VCM decoupling), 40,400 um2 the MOS and resistors outside it, and 180 um2 the kit's cells.
 
-.. image:: lilcap_core.png
+.. figure:: lilcap_core.png
    :width: 600
+
+   Layout of lilcap_core as drawn by layout/lilcap_core.py, pictured by layout/plot.py (``make plot``); the layout
+   has not changed since the picture was made.
 
 Comparison with the reference design
 ------------------------------------
