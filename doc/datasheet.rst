@@ -148,7 +148,7 @@ the clamped output, not the imbalance.
 Characteristics
 ---------------
 
-Every circuit figure comes from the last whole run of ``make check`` (.ci/run in a fresh clone of main, at dc1d732),
+Every circuit figure comes from the last whole run of ``make check`` (.ci/run in a fresh clone of main, at da5d64c),
 in the bench and at the corner named. The whole-circuit benches simulate the drawn core as extracted (capacitance
 only) with the other blocks on the schematic. The block benches use the schematic. The model's rows come from the
 model bench, which builds the model from block simulations at the corner and runs the whole circuit on transistors
@@ -298,7 +298,7 @@ Area
 
 The drawn core (amplifier, common-mode feedback, the 40-unit Cf and Cg array with its dummy ring, and the eight
 switches that touch the summing nodes, the Cg plates and the outputs) measures 35,287 um2 in its bounding box
-(lilcap_core configuration, at dc1d732). The rest of the macro is not drawn. Its area is estimated at 0.11 mm2 (110,600 um2,
+(lilcap_core configuration, at da5d64c). The rest of the macro is not drawn. Its area is estimated at 0.11 mm2 (110,600 um2,
 scripts/area.py): the core as drawn, the logic as the flow placed it (9,866 um2 at 35% utilization, flow bench), the kit's
 cells by their size, each MIM capacitor by its area and a fifth more, and every MOS and resistor by its area times
 the ratio that the drawn core shows between its own area less its MIM and its devices (22). Of the estimate, 24,900 um2 are the MIM capacitors outside the core (most of them the drive rail's
