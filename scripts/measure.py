@@ -121,19 +121,30 @@ def signed_code(code):
     return -magnitude if code & 0x100 else magnitude
 
 
-def gain(records):
-    """mV/fF at each rest difference of the plan, from its +80 and -80 fF samples."""
+def gain_steps(records):
+    """{rest: (output at +80 fF, output at -80 fF)} in mV, at each rest difference of the plan."""
     steps = {}
     for (rest, dc, _, _), record in runs(measured(records), condition):
         steps.setdefault(rest, {})[dc] = record["out_mv"]
-    found = []
+    found = {}
     for rest in REST_STEPS_FF:
         by_step = steps.get(rest, {})
         missing = [dc for dc in (80, -80) if dc not in by_step]
         if missing:
             raise MeasureError(f"no sample at rest {rest} fF with {', '.join(f'{dc:+d}' for dc in missing)} fF")
-        found.append((rest, (by_step[80] - by_step[-80]) / 160.0))
+        found[rest] = (by_step[80], by_step[-80])
     return found
+
+
+def gain(records):
+    """mV/fF at each rest difference of the plan, from its +80 and -80 fF samples."""
+    return [(rest, (plus - minus) / 160.0) for rest, (plus, minus) in gain_steps(records).items()]
+
+
+def offset_at_rest_0(records):
+    """The circuit's own offset at rest 0 and code 0, in fF at 16 mV/fF: the mean of the +80 and -80 fF outputs."""
+    plus, minus = gain_steps(records)[0]
+    return (plus + minus) / 2 / GAIN_MV_PER_FF
 
 
 def nonlinearity(records):
@@ -212,6 +223,7 @@ def report(bench, records):
         for rest, value in gain(records):
             lines.append(f"gain_mv_per_ff = {value:.6g}")
             lines.append(f"gain_rest_ff = {rest}")
+        lines.append(f"offset_ff = {offset_at_rest_0(records):.4g}")
     elif bench == "linearity":
         value, count = nonlinearity(records)
         lines += [f"nonlinearity_pct_fso = {value:.5g}", f"linearity_points = {count}"]

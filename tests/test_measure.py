@@ -81,6 +81,11 @@ class Gain(unittest.TestCase):
     def test_factor_of_two(self):
         self.assertAlmostEqual(figures("gain", table(gain_schedule(32.0), 5))["gain_mv_per_ff"][0], 32.0, places=3)
 
+    def test_offset_at_rest_0_in_both_signs(self):
+        for offset in (8.0, -8.0):
+            found = figures("gain", table(gain_schedule(16.0, offset=offset), 5))
+            self.assertEqual(found["offset_ff"], [offset / 16.0])
+
     def test_sign(self):
         self.assertAlmostEqual(figures("gain", table(gain_schedule(-16.0), 5))["gain_mv_per_ff"][0], -16.0, places=3)
 
