@@ -60,6 +60,7 @@ def main():
         "gain_agreement_pct": agreement(model_gain, transistor_gain),
         "gain_model_sensor_mv_per_ff": sensor_gain,
         "cm_error_mv": need(transistors, "cm_error_mv", "transistor gain"),
+        "summing_shift_mv": need(transistors, "summing_shift_mv", "transistor gain"),
         "cf_pf": -matrix[index["sp"], index["outp"]] * 1e12,
         "cg_pf": matrix[index["ap"], index["ap"]] * 1e12,
         "amplifier_gain_db": 20 * math.log10(circuit.amplifier.gain(0.0)),

@@ -20,7 +20,7 @@ vci7 code_in7 0 0
 vci8 code_in8 0 0
 
 .control
-save v(outp) v(outn) v(xdut.vcm)
+save v(outp) v(outn) v(xdut.vcm) v(xdut.sp) v(xdut.sn)
 tran 100n 60u 0 500n
 let out = v(outp) - v(outn)
 meas tran out_plus find out at=39.5u
@@ -30,7 +30,13 @@ meas tran cm_plus_n find v(outn) at=39.5u
 meas tran vcm_plus find v(xdut.vcm) at=39.5u
 let gain_transistor_mv_per_ff = (out_plus - out_minus)/160*1e3
 let cm_error_mv = ((cm_plus + cm_plus_n)/2 - vcm_plus)*1e3
-print gain_transistor_mv_per_ff cm_error_mv
+
+* summing nodes' common mode from the end of phase 1 to the end of phase 2, which the fixed sections' charge moves
+let summing = (v(xdut.sp) + v(xdut.sn))/2
+meas tran summing_reset find summing at=24.5u
+meas tran summing_charge find summing at=29.5u
+let summing_shift_mv = (summing_charge - summing_reset)*1e3
+print gain_transistor_mv_per_ff cm_error_mv summing_shift_mv
 rusage
 .endc
 .end
