@@ -148,7 +148,7 @@ the clamped output, not the imbalance.
 Characteristics
 ---------------
 
-Every circuit figure comes from the last whole run of ``make check`` (.ci/run in a fresh clone of main, at da5d64c),
+Every circuit figure comes from the last whole run of ``make check`` (.ci/run in a fresh clone of main, at 3178f76),
 in the bench and at the corner named. The whole-circuit benches simulate the drawn core as extracted (capacitance
 only) with the other blocks on the schematic. The block benches use the schematic. The model's rows come from the
 model bench, which builds the model from block simulations at the corner and runs the whole circuit on transistors
@@ -174,7 +174,8 @@ ss_cold (MIM 1.1x) and 17.95 mV/fF at ff_hot (0.9x) on transistors.
 
 A real sensor moves that spread further. The fixed 1 pF section of each trim array cancels the sensor's own 1 pF of
 common-mode charge at typical MIM only. At 1.1x it removes 0.2 pC more than the sensor brings, so the summing nodes
-fall by 28 mV in phase 2 (transistor run at ss_cold) and the sensor sees an excitation step of 2.028 V. The
+fall by 28 mV in phase 2 (``summing_shift_mv`` of the model bench's transistor run at ss_cold, extracted
+core, whole run at 3178f76) and the sensor sees an excitation step of 2.028 V. The
 testbench's sensor moves its change from EXC through a source and does not see the summing nodes, so the transistor
 figures above leave this out. The model with a capacitor for a sensor gives 14.90 mV/fF at ss_cold and 17.68 mV/fF
 at ff_hot, +1.4% and -1.5% beside the testbench's sensor, and the same gain within 0.01% at typical MIM (model
@@ -191,7 +192,7 @@ Linearity
 Over nine points the nonlinearity is at most 0.0016 %FSO on transistors (linearity bench). Over 161 points, 1 fF
 apart across +-80 fF, the model gives 0.0006 to 0.0021 %FSO at the five corners, largest at -80 fF at every corner.
 Over the range the amplifier's gain falls from 80.6 dB at zero output to 79.1 dB at +-1.28 V (tt, .dc sweep of the
-model bench).
+extracted core in the model bench, whole run at 3178f76).
 
 .. figure:: nonlinearity.png
 
@@ -201,11 +202,11 @@ Offset before and after trim
 ----------------------------
 
 Before trim, with code 0, the output reads -162.6, 0.002 and +162.6 fF at rests of -500, 0 and +500 fF (trim bench,
-tt). At +-500 fF the outputs are clamped, so these figures are the clamps and not the imbalance, which is the rest
+tt, whole run at 3178f76, extracted core). At +-500 fF the outputs are clamped, so these figures are the clamps and not the imbalance, which is the rest
 difference itself (250 fF of dC). At rest 0 the circuit's own offset is -0.65 to +0.68 fF over the 8 mismatch
-samples of the gain bench (mean of its +80 and -80 fF outputs). After trim the residual is at most 2.52 fF at rests
+samples of the gain bench (``offset_ff``, the mean of its +80 and -80 fF outputs, same run). After trim the residual is at most 2.52 fF at rests
 of -500, 0 and +500 fF at tt, ss_cold and ff_hot, and at most 2.71 fF over the mismatch samples at +-500 fF (trim
-bench). The search truncates, so the residual lies between 0 and one step on the side of the rest.
+bench, same run). The search truncates, so the residual lies between 0 and one step on the side of the rest.
 
 .. figure:: trim_transfer.png
 
@@ -226,7 +227,8 @@ Each phase term holds the amplifier's noise and the switches' thermal noise, who
 node. The kT/C line is that part alone, worked out from the measured capacitances, and is not added again. Each
 sample's noise is taken as independent and white up to 25 kHz, so the noise in 400 Hz is the sample's times
 sqrt(400/25000). The resistors of the VCM divider make noise in .noise: the VCM node reads 40 uV against a kT/C of
-36 uV at tt.
+36 uV at tt. The figures of this section come from the model bench of the whole run at 3178f76, on the extracted
+core, and ``make records`` at bb2df8e gave the same.
 
 .. list-table::
    :header-rows: 1
@@ -289,16 +291,17 @@ with no violation and timed at the slow and the fast corner with a 5% derate on 
 Supply current and start-up
 ---------------------------
 
-The supply current at 3.3 V, tt, is 105.7 uA in normal operation (current bench, four samples). From supplies, bias
+The supply current at 3.3 V, tt, is 105.7 uA in normal operation (current bench, four samples, whole run at 3178f76,
+extracted core). From supplies, bias
 and VEXC ramping from 0 in 10 us, the output is within 32 mV of its final value and its common mode within 50 mV of
-VCM after 79.5 us at every corner (powerup bench).
+VCM after 79.5 us at every corner (powerup bench, same run).
 
 Area
 ----
 
 The drawn core (amplifier, common-mode feedback, the 40-unit Cf and Cg array with its dummy ring, and the eight
 switches that touch the summing nodes, the Cg plates and the outputs) measures 35,287 um2 in its bounding box
-(lilcap_core configuration, at da5d64c). The rest of the macro is not drawn. Its area is estimated at 0.11 mm2 (110,600 um2,
+(lilcap_core configuration, at 3178f76). The rest of the macro is not drawn. Its area is estimated at 0.11 mm2 (110,600 um2,
 scripts/area.py): the core as drawn, the logic as the flow placed it (9,866 um2 at 35% utilization, flow bench), the kit's
 cells by their size, each MIM capacitor by its area and a fifth more, and every MOS and resistor by its area times
 the ratio that the drawn core shows between its own area less its MIM and its devices (22). Of the estimate, 24,900 um2 are the MIM capacitors outside the core (most of them the drive rail's

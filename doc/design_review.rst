@@ -59,7 +59,8 @@ bench, figure or row that covers it. Rows marked open are on the pending list.
        ff_hot, where MIM density is 1.1x and 0.9x.
      - serious
      - The model bench measures each capacitance at its corner.
-     - model bench prints ``cf_pf``: 1.099 pF at ss_cold (cap wcs) and 0.901 pF at ff_hot; model_gain_agreement
+     - model bench prints ``cf_pf``: 1.099 pF at ss_cold (cap wcs) and 0.901 pF at ff_hot (whole run at 3178f76,
+       extracted core); model_gain_agreement
        row at tt, ss_cold and ff_hot
    * - R7
      - With the usual pin naming the gain prints -16 mV/fF, and crossing Cg to mend the sign amplifies offset and
@@ -202,7 +203,8 @@ bench, figure or row that covers it. Rows marked open are on the pending list.
    * - R25
      - The testbench's sensor moves its change through 100 fF from a source at v(exc) (rest/2 + dC)/100 fF, so the
        summing nodes' common mode does not act on it. At the MIM corners the fixed 1 pF sections leave 0.2 pC of
-       common-mode charge, the summing nodes move by 28 mV in phase 2 (ss_cold, transistor run), and a real sensor's
+       common-mode charge, the summing nodes move by 28 mV in phase 2 (ss_cold, ``summing_shift_mv`` of the
+       model bench, whole run at 3178f76), and a real sensor's
        gain moves by +1.4% and -1.5% that the transistor benches leave out. The model with a capacitor for a sensor
        disagreed with the transistors by 1.4% and 1.5% at ss_cold and ff_hot until it carried the testbench's
        sensor.

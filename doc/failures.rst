@@ -270,12 +270,13 @@ Noise held by the phase-1 reset
    thermal noise, which only moves charge between the pad and the summing node, inside the charge that the reset
    freezes: 160 uV held, 4.4 mV at the output, 64 dB (tt, schematic core). The held quantity is now the frozen
    charge of pad, summing node and Cf over their capacitance, weighted from the model's capacitance matrix: 40 uV
-   held, 74.8 dB.
+   held, 74.9 dB on the schematic core and 74.8 dB on the extracted core (model bench, whole run at 3178f76).
 
 Model agreement at the MIM corners
    With a capacitor for a sensor the model read 14.90 and 17.68 mV/fF at ss_cold and ff_hot against 14.69 and
-   17.95 on transistors, 1.4% and 1.5% apart, past the 1% row. The summing nodes do move by 28 mV at ss_cold in the
-   transistor run, as the model says, but the testbench's sensor moves its change from a source and ignores them.
+   17.95 on transistors, 1.4% and 1.5% apart, past the 1% row (model bench by ``signoff sim``, extracted core). The
+   summing nodes do move by 28 mV at ss_cold in the transistor run (``summing_shift_mv``, whole run at 3178f76),
+   as the model says, but the testbench's sensor moves its change from a source and ignores them.
    The model now carries the testbench's sensor for the agreement (0.03% at worst) and keeps the capacitor for the
    records and the datasheet.
 
