@@ -19,18 +19,7 @@ rph2 ph2s ph2 1k
 rph3 ph3s ph3 1k
 rph4 ph4s ph4 1k
 
-* sensor: C+ = 1 pF + rest/2 + dC, C- = 1 pF - rest/2 - dC, 3 pF of pad parasitic each, 4 pF on the common electrode
-* the change rides on 100 fF driven at v(exc) (rest/2 + dC)/100 fF, which moves the same charge at each EXC edge;
-* a behavioural C = f(v(rest), v(dc)) made the transient operating point fail
-csp exc inp 1p
-csn exc inn 1p
-bsp excp 0 v=v(exc)*(v(rest)*0.5+v(dc))/100
-bsn excn 0 v=-v(exc)*(v(rest)*0.5+v(dc))/100
-csvp excp inp 100f
-csvn excn inn 100f
-cpadp inp 0 3p
-cpadn inn 0 3p
-cexc exc 0 4p
+.include sensor.spice
 
 * filter input: 2 pF per side, sampled in phase 4 and emptied in phase 2
 vfdrv fdrv 0 2.8
