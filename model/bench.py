@@ -1,7 +1,6 @@
 """The model bench: block simulations at the corner, the model built from them, its gain against a transistor run of
 the whole circuit in the same corner, and the noise and dynamic range. Run by signoff as a command bench."""
 
-import dataclasses
 import json
 import math
 import os
@@ -10,6 +9,7 @@ from pathlib import Path
 
 from model import charge, noise, parameters
 from model.simulate import ROOT, Corner, DeckError, need
+from scripts.deck import devices, parse
 
 DECKS = ROOT / "benches" / "model"
 
@@ -38,6 +38,9 @@ def main():
         noisy = corner.run(DECKS / "noise.sp", noise.weights(circuit))
         held = {phase: need(noisy, f"noise_held{phase}_uv", "noise") * 1e-6 for phase in (1, 2, 3, 4)}
         terms = noise.terms(circuit, held, kelvin)
+        gates = {path: nodes[1] for path, _, nodes in devices(*parse(corner.netlist.read_text() + "\n" +
+                                                                          (corner.folder / "noise.sp").read_text()))}
+        shares = noise.shares(noise.sources(*noise.spectra(corner.folder / "phase1_sources.txt")), gates)
         divider = need(noisy, "vcm_noise_uv", "noise")
         divider_ktc = math.sqrt(noise.BOLTZMANN * kelvin / (need(noisy, "vcm_capacitance_pf", "noise") * 1e-12)) * 1e6
         if not 0.5 < divider / divider_ktc < 2:
@@ -45,7 +48,6 @@ def main():
                             "resistors make no proper noise in .noise")
 
         model_gain = charge.gain(circuit) * 1e-12
-        sensor_gain = charge.gain(dataclasses.replace(circuit, bench_sensor=False)) * 1e-12
         transistors = corner.run(DECKS / "gain.sp")
         transistor_gain = need(transistors, "gain_transistor_mv_per_ff", "transistor gain")
     except (DeckError, ValueError) as error:
@@ -58,7 +60,6 @@ def main():
         "gain_model_mv_per_ff": model_gain,
         "gain_transistor_mv_per_ff": transistor_gain,
         "gain_agreement_pct": agreement(model_gain, transistor_gain),
-        "gain_model_sensor_mv_per_ff": sensor_gain,
         "cm_error_mv": need(transistors, "cm_error_mv", "transistor gain"),
         "summing_shift_mv": need(transistors, "summing_shift_mv", "transistor gain"),
         "cf_pf": -matrix[index["sp"], index["outp"]] * 1e12,
@@ -69,6 +70,7 @@ def main():
         "vcm_noise_uv": divider,
         "vcm_ktc_uv": divider_ktc,
         **{f"noise_phase{phase}_uv": terms[f"phase{phase}"] * 1e6 for phase in (1, 2, 3, 4)},
+        **{f"noise_phase1_{part}_uv": terms["phase1"] * math.sqrt(share) * 1e6 for part, share in shares.items()},
         "noise_ktc_uv": terms["ktc"] * 1e6,
         "noise_sample_uv": terms["sample"] * 1e6,
         "noise_400hz_uv": terms["band"] * 1e6,
@@ -77,9 +79,9 @@ def main():
     figures = {name: float(value) for name, value in figures.items()}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print("* gain_model is the model with the testbench's sensor, which moves its change from EXC whatever the summing")
-    print("* nodes do; gain_model_sensor has a capacitor for a sensor, which sees their common mode")
-    print("* the noise figures are an estimate from .noise of each phase's held node, with kT/C inside them")
+    print("* the noise figures are an estimate from .noise of each phase's held node, with kT/C inside them;")
+    print("* noise_ktc is the held nodes' kT/C alone, from their capacitances, and the phase-1 term is split by its")
+    print("* sources into the switches gated by a phase, the amplifier (the rest of the core) and the bias")
 
     # this run's parameters and figures, for the long records that make draws from the model
     record = {"corner": corner.name, "parameters": parameters.dump(circuit), "figures": figures}

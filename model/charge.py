@@ -5,13 +5,10 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
-NODES = ("sp", "sn", "outp", "outn", "ap", "an", "inp", "inn", "exc", "excb", "excp", "excn")
+NODES = ("sp", "sn", "outp", "outn", "ap", "an", "inp", "inn", "exc", "excb")
 INDEX = {name: number for number, name in enumerate(NODES)}
 CORE = ("sp", "sn", "outp", "outn", "ap", "an")
-DRIVEN = ("outp", "outn", "exc", "excb", "excp", "excn")
-
-# the testbench's sensor: 1 pF from EXC, and the change on 100 fF from a source at v(exc) (rest/2 + dC)/100 fF
-BENCH_COUPLING = 100e-15
+DRIVEN = ("outp", "outn", "exc", "excb")
 
 # closed switches of each phase: S_in, S_rst, S_cgo, S_cgi
 SWITCHES = {
@@ -102,7 +99,7 @@ class Injection:
 
 @dataclass
 class Circuit:
-    """Everything that the model takes from the corner's simulations, and the bench's sensor."""
+    """Everything that the model takes from the corner's simulations, and the sensor."""
 
     core: np.ndarray                  # Maxwell matrix of CORE, farads
     trim: TrimArray
@@ -113,12 +110,6 @@ class Circuit:
     sensor: float = 1e-12
     pad: float = 3e-12
     trim_n: TrimArray = None
-    bench_sensor: bool = True
-
-    def drives(self, rest, change):
-        """Each driven sensor node's level as a share of EXC."""
-        share = (rest / 2 + change) / BENCH_COUPLING if self.bench_sensor else 0.0
-        return {"exc": 1.0, "excp": share, "excn": -share}
 
     def matrix(self, rest, change, code):
         """Maxwell matrix of every node for a rest difference and a change dC (farads) and a 9-bit code."""
@@ -130,15 +121,8 @@ class Circuit:
         def couple(first, second, value):
             add_capacitor(matrix, INDEX[first], INDEX[second], value)
 
-        # sensor; the testbench's moves the same charge as a capacitor but ignores the summing nodes' common mode
-        if self.bench_sensor:
-            couple("exc", "inp", self.sensor)
-            couple("exc", "inn", self.sensor)
-            couple("excp", "inp", BENCH_COUPLING)
-            couple("excn", "inn", BENCH_COUPLING)
-        else:
-            couple("exc", "inp", self.sensor + rest / 2 + change)
-            couple("exc", "inn", self.sensor - rest / 2 - change)
+        couple("exc", "inp", self.sensor + rest / 2 + change)
+        couple("exc", "inn", self.sensor - rest / 2 - change)
         matrix[INDEX["inp"], INDEX["inp"]] += self.pad
         matrix[INDEX["inn"], INDEX["inn"]] += self.pad
 
@@ -188,11 +172,10 @@ def capacitance(matrix, group):
     return float(matrix[np.ix_(places, places)].sum())
 
 
-def settle(circuit, matrix, phase, previous, added=None, offset=0.0, drives=None):
+def settle(circuit, matrix, phase, previous, added=None, offset=0.0):
     """Node voltages at the end of a phase, from those at the end of the one before.
 
-    added: extra charge on a node's group ({node: coulombs}), offset: the amplifier's input error in this phase,
-    drives: the sensor sources' levels as a share of EXC.
+    added: extra charge on a node's group ({node: coulombs}), offset: the amplifier's input error in this phase.
     """
     held = floating(phase)
     charges = [sum(matrix[INDEX[name]] @ previous for name in group) + sum((added or {}).get(name, 0.0)
@@ -202,8 +185,6 @@ def settle(circuit, matrix, phase, previous, added=None, offset=0.0, drives=None
     def voltages(vod):
         volts = np.zeros(len(NODES))
         volts[INDEX["exc"]], volts[INDEX["excb"]] = exc * circuit.vexc, excb * circuit.vexc
-        for node, share in (drives or {}).items():
-            volts[INDEX[node]] = share * exc * circuit.vexc
         common = circuit.vcm + circuit.amplifier.common_mode(vod)
         for group in groups(phase):
             for output, level in (("outp", common + vod / 2), ("outn", common - vod / 2)):
@@ -251,11 +232,8 @@ def sample(circuit, rest, change, code, offsets=None, charges=None, samples=2, u
     when the phase ends, as noise. Both act in the last sample alone.
     """
     matrix = circuit.matrix(rest, change, code)
-    drives = circuit.drives(rest, change)
     volts = np.full(len(NODES), circuit.vcm)
     volts[INDEX["exc"]], volts[INDEX["excb"]] = circuit.vexc, 0.0
-    for node, share in drives.items():
-        volts[INDEX[node]] = share * circuit.vexc
     phase = 4
     for number in range(samples):
         last = number == samples - 1
@@ -266,7 +244,7 @@ def sample(circuit, rest, change, code, offsets=None, charges=None, samples=2, u
                     if ending == phase:
                         added[node] = added.get(node, 0.0) + value
             offset = (offsets or {}).get(following, 0.0) if last else 0.0
-            volts = settle(circuit, matrix, following, volts, added, offset, drives)
+            volts = settle(circuit, matrix, following, volts, added, offset)
             phase = following
             if last and phase == until:
                 break

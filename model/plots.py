@@ -26,21 +26,19 @@ def save(figure, folder, name, revision):
     plt.close(figure)
 
 
-def draw(folder, records, figures, revision):
-    from model.records import STEPS_FF
-
+def draw(folder, steps, records, figures, revision):
     figure, axes = plt.subplots(figsize=SIZE)
     for record in records:
-        axes.plot(STEPS_FF, record["outputs_v"], label=f"{record['corner']} ({record['gain_mv_per_ff']:.2f} mV/fF)")
+        axes.plot(steps, record["outputs_v"], label=f"{record['corner']} ({record['gain_mv_per_ff']:.2f} mV/fF)")
     label(axes, "dC (fF)", "OUTP - OUTN (V)")
     save(figure, folder, "gain_vs_dc.png", revision)
 
     figure, axes = plt.subplots(figsize=SIZE)
     for record in records:
-        slope, intercept = np.polyfit(STEPS_FF, record["outputs_v"], 1)
-        fitted = slope * STEPS_FF + intercept
+        slope, intercept = np.polyfit(steps, record["outputs_v"], 1)
+        fitted = slope * steps + intercept
         span = abs(fitted[-1] - fitted[0])
-        axes.plot(STEPS_FF, (record["outputs_v"] - fitted) / span * 100, label=record["corner"])
+        axes.plot(steps, (record["outputs_v"] - fitted) / span * 100, label=record["corner"])
     label(axes, "dC (fF)", "deviation (%FSO)")
     save(figure, folder, "nonlinearity.png", revision)
 
@@ -55,11 +53,11 @@ def draw(folder, records, figures, revision):
 
     corner = "tt" if "tt" in figures else sorted(figures)[0]
     values = figures[corner]
-    names = ["phase1", "phase2", "phase3", "phase4", "ktc", "sample"]
-    labels = ["phase 1", "phase 2", "phase 3", "phase 4", "kT/C (inside)", "sample"]
+    names = ["phase1_switches", "phase1_amplifier", "phase1", "phase2", "phase3", "phase4", "sample"]
+    labels = ["1, switches", "1, amplifier", "phase 1", "phase 2", "phase 3", "phase 4", "sample"]
     heights = [values[f"noise_{name}_uv"] for name in names]
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.bar(labels, heights, color=["C0"] * 4 + ["C7", "C3"])
+    axes.bar(labels, heights, color=["C7", "C7"] + ["C0"] * 4 + ["C3"])
     axes.set_ylabel("output noise (uV rms, differential)")
     axes.set_title(f"{corner}: {values['noise_400hz_uv']:.0f} uV in 400 Hz, DR {values['dynamic_range_db']:.1f} dB",
                    fontsize=9)

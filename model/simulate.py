@@ -6,8 +6,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from scripts.deck import DeckError, expand
-from scripts.device_stress import parse, without
+from scripts.deck import DeckError, expand, parse, without
 
 ROOT = Path(__file__).resolve().parent.parent
 COSIM = ROOT / "build" / "lilcap_trim_cosim.vvp"

@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 from scripts.deck import DeckError
-from scripts.device_stress import parse
+from scripts.deck import parse
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = [ROOT / "spice" / "lilcap_afe.spice", ROOT / "spice" / "lilcap_core.spice",

@@ -13,77 +13,13 @@ from pathlib import Path
 
 import numpy as np
 
-from scripts.deck import DeckError, expand, logical_lines
+from scripts.deck import DeckError, devices, expand, parse, without
 
-HV_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
-# the kit's own subcircuits, which hold no hv MOS; any other unknown instance is an error
-KIT_PARTS = ("cap_cmim", "rhigh", "rppd", "rsil", "cparasitic", "sg13_lv_nmos", "sg13_lv_pmos")
 ROOT = Path(__file__).resolve().parent.parent
 
 
 class StressError(DeckError):
     pass
-
-
-def parse(text):
-    """({subcircuit: (ports, [instance lines])}, [top-level instance lines])."""
-    subcircuits, top, inside = {}, [], None
-    control = False
-    for line in logical_lines(text):
-        word = line.split()[0].lower()
-        if word == ".control":
-            control = True
-        if control:
-            control = word != ".endc"
-            continue
-        if word == ".subckt":
-            words = [part for part in line.split()[1:] if "=" not in part and part.lower() != "params:"]
-            inside = words[0].lower()
-            subcircuits[inside] = (words[1:], [])
-        elif word == ".ends":
-            inside = None
-        elif word[0] == "x":
-            (subcircuits[inside][1] if inside else top).append(line)
-    return subcircuits, top
-
-
-def devices(subcircuits, top):
-    """(path, model, [d, g, s, b]) of every hv MOS, with nodes named as ngspice names them."""
-    found = []
-
-    def walk(lines, prefix, mapping):
-        for line in lines:
-            words = [word for word in line.split() if "=" not in word]
-            name, nodes, model = words[0].lower(), words[1:-1], words[-1].lower()
-            local = [mapping.get(node.lower(), f"{prefix}{node.lower()}" if node != "0" else "0") for node in nodes]
-            if model in HV_MODELS:
-                if len(local) != 4:
-                    raise StressError(f"{prefix}{name}: an hv MOS with {len(local)} nodes")
-                found.append((f"{prefix}{name}", model, local))
-            elif model in subcircuits:
-                ports, body = subcircuits[model]
-                if len(ports) != len(local):
-                    raise StressError(f"{prefix}{name}: {len(local)} nodes for the {len(ports)} ports of {model}")
-                walk(body, f"{prefix}{name}.", {port.lower(): node for port, node in zip(ports, local)})
-            elif model not in KIT_PARTS:
-                raise StressError(f"{prefix}{name}: no subcircuit {model}")
-
-    walk(top, "", {})
-    return found
-
-
-def without(text, names):
-    """The deck's text less the subcircuits that the netlist defines, as signoff drops a deck's own copies."""
-    out, skipping = [], False
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() in names:
-            skipping = True
-        if not skipping:
-            out.append(line)
-        if skipping and words and words[0].lower() == ".ends":
-            skipping = False
-    return "\n".join(out)
 
 
 def read_raw(path):

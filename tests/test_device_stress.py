@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from scripts import device_stress
+from scripts import deck, device_stress
 
 NETLIST = """
 .subckt sg13g2_buf_1 X A VDD VSS
@@ -36,23 +36,23 @@ def write_raw(path, columns):
 
 class Flatten(unittest.TestCase):
     def test_nodes_and_names(self):
-        found = device_stress.devices(*device_stress.parse(NETLIST))
+        found = deck.devices(*deck.parse(NETLIST))
         self.assertEqual(found, [("x1.xp1.xm1", "sg13_hv_nmos", ["n1", "ctl", "x1.xp1.mid", "0"]),
                                  ("x1.xp1.xm2", "sg13_hv_pmos", ["x1.xp1.mid", "ctl", "n2", "0"])])
 
     def test_unknown_subcircuit(self):
-        with self.assertRaises(device_stress.StressError):
-            device_stress.devices(*device_stress.parse(NETLIST.replace("xp1 in out en vss pair", "xp1 in out en vss pear")))
+        with self.assertRaises(deck.DeckError):
+            deck.devices(*deck.parse(NETLIST.replace("xp1 in out en vss pair", "xp1 in out en vss pear")))
 
     def test_netlist_copy_wins_over_the_deck(self):
-        deck = ".subckt pair a b g vss\nxm9 a g b vss sg13_hv_nmos w=1u l=1u\n.ends\nx2 n3 n4 c 0 pair\n.end"
-        kept = device_stress.without(deck, {"pair"})
+        text = ".subckt pair a b g vss\nxm9 a g b vss sg13_hv_nmos w=1u l=1u\n.ends\nx2 n3 n4 c 0 pair\n.end"
+        kept = deck.without(text, {"pair"})
         self.assertNotIn("xm9", kept)
         self.assertIn("x2 n3 n4 c 0 pair", kept)
 
     def test_wrong_port_count(self):
-        with self.assertRaises(device_stress.StressError):
-            device_stress.devices(*device_stress.parse(NETLIST.replace("x1 n1 n2 ctl 0 top", "x1 n1 n2 0 top")))
+        with self.assertRaises(deck.DeckError):
+            deck.devices(*deck.parse(NETLIST.replace("x1 n1 n2 ctl 0 top", "x1 n1 n2 0 top")))
 
 
 class Peaks(unittest.TestCase):
@@ -62,7 +62,7 @@ class Peaks(unittest.TestCase):
                 "v(ctl)": np.where(time > 2e-7, gate_peak, 0.0), "v(x1.xp1.mid)": np.full(11, bulk)}
 
     def peaks(self, columns):
-        found = device_stress.devices(*device_stress.parse(NETLIST))
+        found = deck.devices(*deck.parse(NETLIST))
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "stress.raw"
             write_raw(path, columns)

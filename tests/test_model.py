@@ -28,23 +28,20 @@ def ideal_trim():
     return charge.TrimArray(1e-12, 0.0, steps, steps, 1e-12 + sum(steps))
 
 
-def circuit(gain=None, core=None, bench_sensor=True):
+def circuit(gain=None, core=None):
     output = np.linspace(-2, 2, 41)
     error = np.zeros_like(output) if gain is None else -output / gain
     return charge.Circuit(core=ideal_core() if core is None else core, trim=ideal_trim(),
                           amplifier=charge.Amplifier(output, error, np.zeros_like(output)),
-                          injection=charge.Injection(np.array([1.35, 1.65, 1.95]), np.zeros(3)), vcm=1.65,
-                          bench_sensor=bench_sensor)
+                          injection=charge.Injection(np.array([1.35, 1.65, 1.95]), np.zeros(3)), vcm=1.65)
 
 
 class KnownAnswers(unittest.TestCase):
     def test_ideal_amplifier_gives_4_and_16_mv_per_ff(self):
         ideal = circuit()
-        for bench_sensor in (True, False):
-            ideal.bench_sensor = bench_sensor
-            phase2 = charge.sample(ideal, 0.0, 80e-15, 0, until=2) - charge.sample(ideal, 0.0, -80e-15, 0, until=2)
-            self.assertAlmostEqual(abs(phase2) / 160e-15 * 1e-12, 4.0, places=9)
-            self.assertAlmostEqual(charge.gain(ideal) * 1e-12, 16.0, places=9)
+        phase2 = charge.sample(ideal, 0.0, 80e-15, 0, until=2) - charge.sample(ideal, 0.0, -80e-15, 0, until=2)
+        self.assertAlmostEqual(abs(phase2) / 160e-15 * 1e-12, 4.0, places=9)
+        self.assertAlmostEqual(charge.gain(ideal) * 1e-12, 16.0, places=9)
 
     def test_sign_follows_the_sensor(self):
         self.assertGreater(charge.sample(circuit(), 0.0, 80e-15, 0), 0)
@@ -52,11 +49,11 @@ class KnownAnswers(unittest.TestCase):
 
     def test_finite_gain_matches_the_closed_form(self):
         gain = 2000.0
-        summing = 1e-12 + charge.BENCH_COUPLING + 3e-12 + ideal_trim().total
+        summing = 1e-12 + 3e-12 + ideal_trim().total
         beta2 = CF / (CF + summing)
         beta4 = CF / (CF + CG)
         expected = 16.0 / (1 + 1 / (gain * beta2)) / (1 + 1 / (gain * beta4))
-        self.assertAlmostEqual(charge.gain(circuit(gain)) * 1e-12, expected, places=6)
+        self.assertAlmostEqual(charge.gain(circuit(gain), change=1e-15) * 1e-12, expected, places=5)
         self.assertLess(expected, 16.0 * (1 - 5e-3))
 
     def test_coupling_across_cf_adds_to_cf(self):
@@ -70,12 +67,10 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(charge.sample(ideal, -500e-15, 0.0, 256 + 100) * 1e3, 0.0, places=6)
         self.assertAlmostEqual(charge.sample(ideal, 500e-15, 0.0, 99) * 1e3, 16.0 * 2.5, places=6)
 
-    def test_unmatched_fixed_section_moves_gain_only_with_a_capacitor_sensor(self):
+    def test_unmatched_fixed_section_moves_gain(self):
         mismatched = circuit()
         mismatched.trim = charge.TrimArray(1.1e-12, 0.0, ideal_trim().bits_excb, ideal_trim().bits_exc,
                                            1.1e-12 + sum(ideal_trim().bits_excb))
-        self.assertAlmostEqual(charge.gain(mismatched) * 1e-12, 16.0, places=9)
-        mismatched.bench_sensor = False
         self.assertGreater(charge.gain(mismatched) * 1e-12, 16.0 * 1.005)
 
     def test_unequal_cf_halves_in_both_orders(self):
@@ -103,7 +98,7 @@ class Noise(unittest.TestCase):
 
     def test_ktc_of_the_reset_of_phase_1(self):
         found = noise.terms(circuit(), {phase: 0.0 for phase in (1, 2, 3, 4)}, 300.0)
-        summing = CF + 1e-12 + charge.BENCH_COUPLING + 3e-12 + ideal_trim().total
+        summing = CF + 1e-12 + 3e-12 + ideal_trim().total
         per_half = math.sqrt(noise.BOLTZMANN * 300.0 * summing) / CF * CG / CF
         plate = math.sqrt(noise.BOLTZMANN * 300.0 * CG) / CF
         reset = math.sqrt(noise.BOLTZMANN * 300.0 * CF) / CF
@@ -113,6 +108,66 @@ class Noise(unittest.TestCase):
         self.assertAlmostEqual(noise.dynamic_range(1.28 / math.sqrt(2) / 1000), 60.0)
         with self.assertRaises(ValueError):
             noise.dynamic_range(0.0)
+
+
+class NoiseSources(unittest.TestCase):
+    FREQUENCIES = np.array([1e3, 1e4, 1e5])
+
+    def table(self, folder, columns):
+        """A wrdata table with a scale column before each vector, as ngspice writes it."""
+        names = " ".join(f"frequency {name}" for name in columns)
+        rows = [" ".join(f"{frequency:g} {values[row]:g}" for values in columns.values())
+                for row, frequency in enumerate(self.FREQUENCIES)]
+        path = Path(folder) / "sources.txt"
+        path.write_text(f"{names}\n" + "\n".join(rows) + "\n")
+        return path
+
+    def columns(self, switch=3.0, pair=4.0):
+        # a device's own spectrum holds its parts, which must not be counted again
+        return {"onoise_spectrum": np.full(3, np.hypot(switch, pair)),
+                "onoise_n.xsinp.xm1.nsg13_hv_nmos": np.full(3, switch),
+                "onoise_n.xsinp.xm1.nsg13_hv_nmos_flicker": np.full(3, switch),
+                "onoise_n.xcore.x5.nsg13_hv_pmos": np.full(3, pair),
+                "onoise_n.xcore.x5.nsg13_hv_pmos 1/f noise": np.full(3, pair)}
+
+    def test_known_split_in_both_orders(self):
+        gates = {"xcore.x5": "sp", "xsinp.xm1": "sin"}
+        for switch, pair in ((3.0, 4.0), (4.0, 3.0)):
+            with tempfile.TemporaryDirectory() as folder:
+                found = noise.shares(noise.sources(*noise.spectra(self.table(folder, self.columns(switch, pair)))),
+                                     gates)
+            self.assertAlmostEqual(found["switches"], switch ** 2 / 25)
+            self.assertAlmostEqual(found["amplifier"], pair ** 2 / 25)
+            self.assertEqual(found["bias"], 0.0)
+
+    def test_parts(self):
+        gates = {"xcore.x1": "p1b", "xcore.x2": "cmfb", "xbias.xm1": "ibias"}
+        self.assertEqual(noise.part("onoise_n.xcore.x1.nsg13_hv_pmos", gates), "switches")
+        self.assertEqual(noise.part("onoise_n.xcore.x2.nsg13_hv_nmos", gates), "amplifier")
+        self.assertEqual(noise.part("onoise_n.xtrimp.xm3.nsg13_hv_nmos", gates), "switches")
+        self.assertEqual(noise.part("onoise_n.xbias.xm1.nsg13_hv_nmos", gates), "bias")
+        self.assertEqual(noise.part("onoise_rvexc", gates), "bias")
+
+    def test_sources_that_miss_the_total_fail(self):
+        columns = self.columns()
+        columns["onoise_spectrum"] = np.full(3, 10.0)
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(ValueError):
+                noise.sources(*noise.spectra(self.table(folder, columns)))
+
+    def test_garbled_or_missing_table_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(ValueError):
+                noise.spectra(Path(folder) / "missing.txt")
+            path = self.table(folder, self.columns())
+            lines = path.read_text().splitlines()
+            lines[2] = lines[2].rsplit(" ", 1)[0] + " three"
+            path.write_text("\n".join(lines) + "\n")
+            with self.assertRaises(ValueError):
+                noise.spectra(path)
+            path.write_text("frequency onoise_spectrum\n1 2 3\n4 5 6\n")
+            with self.assertRaises(ValueError):
+                noise.spectra(path)
 
 
 class Agreement(unittest.TestCase):

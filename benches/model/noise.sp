@@ -75,10 +75,14 @@ let vcm_capacitance_pf = -1/(2*pi*10e6*imag(v(vcm)))*1e12
 print vcm_capacitance_pf
 alter @ivcm[acmag] = 0
 
+* each source's spectrum as well, so that the model can split the term between switches and amplifier
 echo phase 1
-noise v(held1) vexcl dec 20 33k 10g
+noise v(held1) vexcl dec 20 33k 10g 1
 let noise_held1_uv = onoise_total*1e6
 print noise_held1_uv
+setplot noise3
+set wr_vecnames
+wrdata phase1_sources.txt all
 
 echo phase 2
 alter vp1 dc = 0
