@@ -16,7 +16,7 @@ XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x \
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlist logic logic-bench layout plot couplings main sim check test crossings flow records clean
+.PHONY: all netlist logic logic-bench layout plot loop-plot couplings main sim check test crossings flow records clean
 
 all: netlist logic layout
 
@@ -51,6 +51,12 @@ plot: doc/lilcap_core.png
 
 doc/lilcap_core.png: layout/plot.py build/gds/lilcap_core.gds
 	$(KLAYOUT) -r layout/plot.py
+
+# the phase-4 loop gain of the last whole run, or of STABILITY_RUNS from signoff sim ... --out OUT
+STABILITY_RUNS ?= build/signoff/lilcap/spec/stability
+
+loop-plot:
+	python3 -m scripts.loop_plot doc/loop_gain.png $(foreach corner,tt ss_cold ff_hot,$(STABILITY_RUNS)/$(corner))
 
 # the extracted netlist comes from signoff extract signoff/lilcap_core.toml lilcap_core
 couplings:

@@ -8,7 +8,7 @@ xrail vdd 0 vexc vbn vdrv lilcap_drive_rail
 rvexc vexcs vexc 100
 cibias ibias 0 1p
 
-xcore vdd 0 vdrv sp sn outp outn ap an vcm vbp vbpc vbnc vbn p1 p1b p2 p2b p3 p3b p4 p4b otap otan cmfbo cmfbi
+xcore vdd 0 vdrv sp sn outp outn ap an vcm vbp vbpc vbnc vbn p1 p1b p2 p2b p3 p3b p4 p4b gatep gaten cmfbo cmfbi
 + lilcap_core_open
 
 * sensor side
@@ -47,11 +47,11 @@ lfixn sn outn 1g
 bfixcm fixcm 0 v=(v(outp)+v(outn))/2 - v(vcm) + v(vbn)
 lfixcm fixcm cmfbi 1g
 
-* a small differential charge step into the summing nodes, for the overshoot cross-check
-vstep stepp 0 pwl(0 0 2u 0 2.001u 10m)
-estep stepn 0 stepp 0 -1
-cstepp stepp sp 10f
-cstepn stepn sn 10f
+* differential charge input into the summing nodes, for the closed-loop cross-check
+vq qp 0 dc 0 ac 0
+eq qn 0 qp 0 -1
+cqp qp sp 10f
+cqn qn sn 10f
 
 * injection: differential at the inputs, common mode at the CMFB node
 vinjp otap sp dc 0 ac 0
@@ -61,6 +61,22 @@ iinjn 0 otan dc 0 ac 0
 vinjc cmfbo cmfbi dc 0 ac 0
 iinjc 0 cmfbo dc 0 ac 0
 
+* the gates behind the break: a short and no load in every run but one, which opens the inductors and grounds the
+* gates, so that the amplifier is dead and only the passive feedthrough of the charge input is left
+lgatep otap gatep 1e-15
+lgaten otan gaten 1e-15
+cgatep gatep 0 1e-18
+cgaten gaten 0 1e-18
+
+* S_cgi on-resistance from a copy of the switch, 5 mV across it at the summing node's level
+bcgia cgia 0 v = v(sp) + 2.5m
+bcgib cgib 0 v = v(sp) - 2.5m
+vcgi cgic cgib 0
+xcgi cgia cgic p4 p4b vdrv 0 lilcap_tgate
+
+* Cg at plate A, measured in reset with both of its switches open
+icg 0 ap dc 0 ac 0
+
 * without a guess for VBN, Newton ends on a point with VBN at -0.84 V and the drive rail at 0.65 V
 .nodeset v(vbn)=0.8
 
@@ -69,6 +85,8 @@ save all
 op
 let cm_error_mv = abs((v(outp)+v(outn))/2 - v(vcm))*1e3
 print cm_error_mv
+let cgi_ron_ohm = 5m/i(vcgi)
+print cgi_ron_ohm
 
 * differential, phase 4
 alter @vinjp[acmag] = 0.5
@@ -89,6 +107,28 @@ let dc_loop_db = vdb(loop)[0]
 print phase_margin_deg dc_loop_db
 alter @iinjp[acmag] = 0
 alter @iinjn[acmag] = 0
+set wr_vecnames
+wrdata phase4_loop.data loop
+
+* the closed loop, then the same with the amplifier dead; scripts/loop_gain.py compares the loop gain that they
+* imply with the double injection's. These runs stay in phase 4 ahead of the reset runs, because an operating
+* point reached from the reset's ends with the drive rail at 0.43 V and a dead amplifier.
+alter @vq[acmag] = 0.5
+ac dec 40 100 1g
+let closed = (v(outp) - v(outn))/(v(qp) - v(qn))
+wrdata closed_loop.data closed
+alter lgatep = 1e9
+alter lgaten = 1e9
+alter cgatep = 1
+alter cgaten = 1
+ac dec 40 100 1g
+let dead = (v(outp) - v(outn))/(v(qp) - v(qn))
+wrdata dead_loop.data dead
+alter lgatep = 1e-15
+alter lgaten = 1e-15
+alter cgatep = 1e-18
+alter cgaten = 1e-18
+alter @vq[acmag] = 0
 
 * common mode, phase 4
 alter @vinjc[acmag] = 1
@@ -98,7 +138,7 @@ alter @vinjc[acmag] = 0
 alter @iinjc[acmag] = 1
 ac dec 40 100 1g
 let tic = i(vinjc)/(1 - i(vinjc))
-let cmloop = (ac3.tvc*tic - 1)/(ac3.tvc + tic + 2)
+let cmloop = (ac5.tvc*tic - 1)/(ac5.tvc + tic + 2)
 meas ac cm_ugf_hz when vdb(cmloop)=0
 meas ac cm_loop_phase find vp(cmloop) when vdb(cmloop)=0
 let cm_phase_margin_deg = 180 + cm_loop_phase*180/pi
@@ -120,7 +160,7 @@ alter @iinjp[acmag] = 0.5
 alter @iinjn[acmag] = -0.5
 ac dec 40 100 1g
 let tir = (i(vinjp)-i(vinjn))/(1 - (i(vinjp)-i(vinjn)))
-let rloop = (ac5.tvr*tir - 1)/(ac5.tvr + tir + 2)
+let rloop = (ac7.tvr*tir - 1)/(ac7.tvr + tir + 2)
 meas ac reset_ugf_hz when vdb(rloop)=0
 meas ac reset_loop_phase find vp(rloop) when vdb(rloop)=0
 let reset_phase_margin_deg = 180 + reset_loop_phase*180/pi
@@ -136,7 +176,7 @@ alter @vinjc[acmag] = 0
 alter @iinjc[acmag] = 1
 ac dec 40 100 1g
 let tic3 = i(vinjc)/(1 - i(vinjc))
-let cmloop3 = (ac7.tvc3*tic3 - 1)/(ac7.tvc3 + tic3 + 2)
+let cmloop3 = (ac9.tvc3*tic3 - 1)/(ac9.tvc3 + tic3 + 2)
 meas ac cm3_ugf_hz when vdb(cmloop3)=0
 meas ac cm3_loop_phase find vp(cmloop3) when vdb(cmloop3)=0
 let cm_phase_margin_deg = 180 + cm3_loop_phase*180/pi
@@ -160,34 +200,14 @@ else
 end
 alter @vvexc[acmag] = 0
 
-* phase 4 again, for the step: overshoot against the margin of a second-order loop
-alter vp3 dc = 0
-alter vp3b dc = 2.8
-alter vp4 dc = 2.8
-alter vp4b dc = 0
-* the step stops at its first point at IBIAS, with the fixture inductors in place, unless reltol is tightened
-option reltol=1e-4
-tran 1n 4u
-let vd = v(outp) - v(outn)
-meas tran v_before find vd at=1.99u
-meas tran v_final find vd at=3.9u
-meas tran v_peak max vd from=2u to=3.9u
-meas tran v_low min vd from=2u to=3.9u
-let swing = v_final - v_before
-* the first spike is the step fed through Cf, against the direction of the response, and is not overshoot
-if swing lt 0
-  let step_overshoot_pct = 100*(v_final - v_low)/abs(swing)
-else
-  let step_overshoot_pct = 100*(v_peak - v_final)/abs(swing)
-end
-print step_overshoot_pct
-if step_overshoot_pct gt 0.1
-  let zeta = -ln(step_overshoot_pct/100)/sqrt(pi*pi + ln(step_overshoot_pct/100)^2)
-  let step_margin_deg = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
-  print step_margin_deg
-else
-  echo "step: no overshoot above 0.1%, which a second-order loop shows only with more than 76 degrees of margin"
-end
+* Cg, still in reset
+alter @icg[acmag] = 1
+ac lin 1 100k 100k
+let cg_pf = -1e12/(2*pi*100k*imag(v(ap) - v(vcm)))
+let cgi_zero_hz = 1/(2*pi*op1.cgi_ron_ohm*cg_pf*1e-12)
+print cg_pf cgi_zero_hz
+alter @icg[acmag] = 0
+
 rusage
 .endc
 .end

@@ -3,6 +3,8 @@ import unittest.mock
 import unittest
 from pathlib import Path
 
+import numpy as np
+
 from scripts import loop_gain
 
 HIERARCHICAL = """
@@ -74,6 +76,91 @@ class Inputs(unittest.TestCase):
             environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": folder}
             with unittest.mock.patch.dict("os.environ", environment):
                 self.assertEqual(loop_gain.main([str(Path(folder) / "missing.sp")]), 1)
+
+
+FREQUENCIES = np.logspace(2, 9, 281)
+IDEAL = -0.01
+
+
+def integrator(unity_hz, pole_hz=None):
+    """1/s through unity_hz, with one more pole if given."""
+    s = 2j * np.pi * FREQUENCIES
+    loop = 2 * np.pi * unity_hz / s
+    return loop if pole_hz is None else loop / (1 + s / (2 * np.pi * pole_hz))
+
+
+def write(path, name, values, frequencies=FREQUENCIES):
+    rows = [f" {frequency:.10e} {value.real: .10e} {value.imag: .10e}" for frequency, value in zip(frequencies, values)]
+    Path(path).write_text("\n".join([f" frequency {name} {name}", *rows]) + "\n")
+
+
+def bench_files(folder, measured, actual):
+    """Files as the deck writes them: the measured loop gain, and the closed and dead loops of the actual one."""
+    s = 2j * np.pi * FREQUENCIES
+    dead = IDEAL * -0.06 / (1 + s / (2 * np.pi * 50e6))
+    write(Path(folder) / "phase4_loop.data", "loop", measured)
+    write(Path(folder) / "closed_loop.data", "closed", (IDEAL * actual + dead) / (1 + actual))
+    write(Path(folder) / "dead_loop.data", "dead", dead)
+
+
+class Crosscheck(unittest.TestCase):
+    def test_integrator_crosses_at_its_unity_frequency(self):
+        frequency, margin = loop_gain.crossover(FREQUENCIES, integrator(4e6))
+        self.assertAlmostEqual(frequency / 4e6, 1, places=4)
+        self.assertAlmostEqual(margin, 90, places=3)
+
+    def test_pole_at_crossover_leaves_45_degrees(self):
+        # 1/s through sqrt(2) f2 with a pole at f2 crosses exactly at f2
+        loop = integrator(np.sqrt(2) * 4e6, 4e6)
+        frequency, margin = loop_gain.crossover(FREQUENCIES, loop)
+        self.assertAlmostEqual(frequency / 4e6, 1, places=3)
+        self.assertAlmostEqual(margin, 45, delta=0.05)
+        self.assertAlmostEqual(loop_gain.crossover(FREQUENCIES, -loop)[1], -135, delta=0.05)
+
+    def test_closed_loop_gives_back_the_loop(self):
+        loop = integrator(np.sqrt(2) * 4e6, 4e6)
+        with tempfile.TemporaryDirectory() as folder:
+            bench_files(folder, loop, loop)
+            figures = loop_gain.crosscheck(folder)
+        self.assertAlmostEqual(figures["closed_loop_ugf_hz"] / 4e6, 1, places=3)
+        self.assertAlmostEqual(figures["closed_loop_margin_deg"], 45, delta=0.05)
+        self.assertLess(abs(figures["margin_difference_deg"]), 0.01)
+        self.assertLess(abs(figures["ugf_difference_pct"]), 0.01)
+
+    def test_wrong_loop_in_both_orders(self):
+        # twice the loop crosses at 1.540 f2 with 33.0 degrees
+        loop = integrator(np.sqrt(2) * 4e6, 4e6)
+        for measured, actual, margin, ugf in ((2 * loop, loop, 12.0, -35.1), (loop, 2 * loop, -12.0, 54.0)):
+            with tempfile.TemporaryDirectory() as folder:
+                bench_files(folder, measured, actual)
+                figures = loop_gain.crosscheck(folder)
+            self.assertAlmostEqual(figures["margin_difference_deg"], margin, delta=0.2)
+            self.assertAlmostEqual(figures["ugf_difference_pct"], ugf, delta=0.5)
+
+    def test_missing_garbled_and_unlike_files(self):
+        loop = integrator(4e6)
+        measured = "phase4_loop.data"
+        changes = [
+            lambda folder: (Path(folder) / "dead_loop.data").unlink(),
+            lambda folder: (Path(folder) / "closed_loop.data").write_text(" frequency hcl hcl\n 1e2 1 0\n 1e3 1 0\n"),
+            lambda folder: (Path(folder) / measured).write_text(" frequency loop loop\n 1e2 1 0\n 1e3 x 0\n"),
+            lambda folder: (Path(folder) / measured).write_text(" frequency loop loop\n 1e2 1 0 0\n 1e3 1 0 0\n"),
+            lambda folder: (Path(folder) / measured).write_text(" frequency loop loop\n"),
+            lambda folder: write(Path(folder) / "dead_loop.data", "dead", np.ones(280), FREQUENCIES[1:]),
+            lambda folder: write(Path(folder) / "dead_loop.data", "dead", np.ones(281), FREQUENCIES * 1.01),
+        ]
+        for change in changes:
+            with tempfile.TemporaryDirectory() as folder:
+                bench_files(folder, loop, loop)
+                change(folder)
+                with self.assertRaises(loop_gain.LoopError):
+                    loop_gain.crosscheck(folder)
+
+    def test_loop_below_unity_has_no_crossover(self):
+        with self.assertRaises(loop_gain.LoopError):
+            loop_gain.crossover(FREQUENCIES, np.full(len(FREQUENCIES), 0.5 + 0j))
+        with self.assertRaises(loop_gain.LoopError):
+            loop_gain.crossover(FREQUENCIES, np.full(len(FREQUENCIES), 5 + 0j))
 
 
 if __name__ == "__main__":
