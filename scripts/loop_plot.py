@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from model.records import revision  # noqa: E402
-from scripts.loop_gain import FIGURE, LoopError, crossover, vector  # noqa: E402
+from scripts.loop_gain import FIGURE, LoopError, crossover, subcircuit, vector  # noqa: E402
 
 NEEDED = ("ugf_hz", "phase_margin_deg", "cgi_ron_ohm", "cg_pf")
 SIZE = (8.0, 5.0)
@@ -33,6 +33,18 @@ def figures(folder):
     return found
 
 
+def core(folder):
+    """'extracted core' where the run's opened core is flat, 'schematic core' where it holds lilcap_ota."""
+    deck = Path(folder) / "loop_gain.sp"
+    if not deck.is_file():
+        raise LoopError(f"{deck} is missing")
+    found = subcircuit(deck.read_text(), "lilcap_core_open")
+    if found is None:
+        raise LoopError(f"{deck} has no lilcap_core_open")
+    hierarchical = any(line.split()[-1].lower() == "lilcap_ota" for line in found[1])
+    return "schematic core" if hierarchical else "extracted core"
+
+
 def corner(folder):
     folder = Path(folder)
     frequencies, loop = vector(folder / "phase4_loop.data", "loop")
@@ -44,10 +56,14 @@ def corner(folder):
         raise LoopError(f"{folder}: the loop vector crosses at {frequency:.4g} Hz with {margin:.2f} deg, "
                         f"its log says {values['ugf_hz']:.4g} Hz with {values['phase_margin_deg']:.2f} deg")
     zero = 1 / (2 * np.pi * values["cgi_ron_ohm"] * values["cg_pf"] * 1e-12)
-    return {"name": folder.name, "frequencies": frequencies, "loop": loop, "zero_hz": zero, **values}
+    return {"name": folder.name, "core": core(folder), "frequencies": frequencies, "loop": loop, "zero_hz": zero,
+            **values}
 
 
 def draw(corners, output, drawn_at):
+    cores = {run["core"] for run in corners}
+    if len(cores) != 1:
+        raise LoopError("the runs mix the extracted core and the schematic")
     figure, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=SIZE)
     for index, run in enumerate(corners):
         color = f"C{index}"
@@ -69,7 +85,7 @@ def draw(corners, output, drawn_at):
     magnitude.set_ylabel("loop gain (dB)")
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
-    magnitude.set_title("Phase-4 loop gain by double injection, extracted core", fontsize=10)
+    magnitude.set_title(f"Phase-4 loop gain by double injection, {cores.pop()}", fontsize=10)
     for axes, place in ((magnitude, "upper right"), (phase, "lower left")):
         axes.grid(True, alpha=0.3)
         axes.legend(fontsize=7, loc=place)
