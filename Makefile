@@ -82,6 +82,8 @@ check: all
 	runs=$$(ls -d build/signoff/lilcap/spec/model/*/ 2>/dev/null); \
 	if [ -z "$$runs" ]; then echo "no model bench runs under build/signoff/lilcap/spec/model"; status=1; \
 	else python3 -m model.records build/records-check $$runs || status=1; fi; \
+	python3 -m scripts.loop_plot build/loop_gain.png \
+	  $(foreach corner,tt ss_cold ff_hot,build/signoff/lilcap/spec/stability/$(corner)) || status=1; \
 	python3 -m unittest discover -s tests -t . -v || status=1; \
 	exit $$status
 
