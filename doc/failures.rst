@@ -288,3 +288,35 @@ Excitation swap as the model's planted fault
 Comparator table at the MIM corners
    The table's search for each code's threshold looked within 40 fF of the nominal 5 fF a step, and missed code 97
    at ss_cold, where a step is 10% larger. It now looks within a fifth of the nominal rest and 40 fF either side.
+
+Sensor, supply ramps, logic edges and checks
+--------------------------------------------
+
+The figures of this section come from ``signoff sim`` runs of one bench at one corner, on the extracted core with the
+other blocks on the schematic, unless a section says otherwise.
+
+Testbench sensor blind to the summing nodes
+   The benches moved the sensor's change through 100 fF from a source at v(exc) (rest/2 + dC)/100 fF, so the charge
+   of the change did not follow v(exc) - v(inp). At the MIM corners the fixed 1 pF sections leave 0.2 pC of common-mode
+   charge, the summing nodes move by about 28 mV in phase 2, and a real sensor sees that, so the gain bench read
+   14.69 and 17.95 mV/fF at ss_cold and ff_hot where a capacitor gives 14.90 and 17.68. The source now holds the far
+   plate of the 100 fF at v(inp) + (v(exc) - v(inp)) x/100 fF, so its charge is x (v(exc) - v(inp)) at every instant:
+   14.90 and 17.67 mV/fF on transistors, and the model agrees within 0.02% at tt, ss_cold and ff_hot with the
+   capacitor sensor alone (gain and model benches). The sensor bench checks the form against 1 pF +- (rest/2 + dC)
+   with the input moving.
+
+Phase-1 noise named as the reset's kT/C
+   The model and the datasheet called the 983 uV of kT/C worked out from the held nodes' capacitances the reset's
+   share of the phase-1 term, which left the amplifier under half of it. That figure is the held nodes' kT/C alone,
+   and not the switches' part of .noise. The phase-1 .noise now writes the spectrum of every source, and the model
+   groups them: at tt 830 uV from the switches gated by a phase (S_in 38% of the power, S_rst 13%, the trim arrays
+   8%) and 689 uV from the amplifier (input pair 19%, folding sinks 16%, tail 5%), of 1078 uV (model bench, tt).
+
+Charge-step cross-check measured nothing
+   The stability bench turned the overshoot of a 10 mV charge step through 10 fF into a second-order margin. At tt
+   the step moved the differential output by 0.20 mV, and its printed 0.13% overshoot, 0.26 uV, was below ngspice's
+   1 uV absolute tolerance and equal to the output's drift with no step, since the transient started off the
+   operating point; at ss_cold and ff_hot it printed 0%. It could not fail. The cross-check is now the loop gain that
+   a closed-loop .ac and the same run with the amplifier dead imply, T = (H - H0)/(Hi - H), whose margin agrees with
+   the double injection's within 0.13 deg at tt, ss_cold and ff_hot and moves with it when a 10 pF load is added
+   (stability bench, extracted core).
