@@ -16,7 +16,7 @@ XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x \
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlist logic logic-bench layout plot couplings main sim check test crossings flow records clean
+.PHONY: all netlist logic logic-bench layout plot couplings main sim check test crossings flow records ramps clean FORCE
 
 all: netlist logic layout
 
@@ -116,6 +116,24 @@ crossings: all
 	  cat build/crossings/comparator_offset.$$corner.log; \
 	done; \
 	exit $$status
+
+RAMP_CORNERS := tt ss_cold ff_hot
+RAMP_RESULTS := $(patsubst %,build/ramps/%.txt,$(RAMP_CORNERS))
+
+# outside CI: start-up from a 1 ms supply ramp at each corner, into build/ramps/results.txt; make -j2 ramps runs
+# two corners at a time
+ramps: $(RAMP_RESULTS)
+	@cat $(RAMP_RESULTS) | tee build/ramps/results.txt; \
+	! grep -qv settle_after_ramp_us build/ramps/results.txt
+
+build/ramps/%.txt: all FORCE
+	@mkdir -p build/ramps; rm -f $@
+	-signoff sim $(CONFIG) powerup_ramp_1ms --corner $* --samples 0 --out build/ramps/$* > build/ramps/$*.log 2>&1
+	@figures=$$(grep -h "^powerup_ramp_1ms $*:" build/ramps/$*.log); \
+	seconds=$$(grep -hs "Total analysis time" build/ramps/$*/spec/powerup_ramp_1ms/$*/run.log | sed 's/.*= *//'); \
+	echo "$${figures:-powerup_ramp_1ms $*: no result, see build/ramps/$*.log}; cpu_s=$${seconds:-none}" > $@
+
+FORCE:
 
 clean:
 	rm -rf build

@@ -18,6 +18,7 @@ LINEARITY_STEPS_FF = tuple(range(-80, 81, 20))
 FUNCTION_STEPS_FF = (0, 80, -80)
 CM_TOLERANCE_MV = 50.0
 OUTPUT_TOLERANCE_MV = 32.0
+RAMP_TOLERANCE = 1e-6
 
 
 class MeasureError(Exception):
@@ -210,14 +211,35 @@ def settle_time(records, time_zero=0.0):
     return (records[first]["time"] - time_zero) * 1e6
 
 
+def ramp_end(table):
+    """Time at which VDD first comes within RAMP_TOLERANCE of its value at the end of the run."""
+    time, vdd = column(table, "time"), column(table, "v(vdd)")
+    final = vdd[-1]
+    if final <= 0:
+        raise MeasureError("VDD never rises")
+    reached = np.nonzero(np.abs(vdd - final) <= RAMP_TOLERANCE * final)[0]
+    if np.any(np.abs(vdd[reached[0]:] - final) > RAMP_TOLERANCE * final):
+        raise MeasureError("VDD moves again after it reaches its final value")
+    return float(time[reached[0]])
+
+
+def settle_after_ramp(records, table):
+    """Settling time counted from the end of the supply ramp, from the phase-4 samples after it."""
+    start = ramp_end(table)
+    after = [record for record in records if record["time"] >= start]
+    if len(after) < 3:
+        raise MeasureError("the run ends too soon after the supply ramp")
+    return start, settle_time(after, start)
+
+
 def cm_error_mv(record):
     return abs((record["v(outp)"] + record["v(outn)"]) / 2 - record["v(xdut.vcm)"]) * 1e3
 
 
-def report(bench, records):
-    """The lines 'name = value' that signoff reads."""
+def report(bench, records, table=None):
+    """The lines 'name = value' that signoff reads; the slow-ramp bench also needs the whole table."""
     lines = []
-    if bench != "powerup":
+    if bench not in ("powerup", "powerup_ramp"):
         lines.append(f"cm_error_mv = {cm_error_mv(measured(records)[0]):.4g}")
     if bench == "gain":
         for rest, value in gain(records):
@@ -243,6 +265,13 @@ def report(bench, records):
     elif bench == "powerup":
         lines.append(f"settle_us = {settle_time(records):.5g}")
         lines.append(f"cm_error_mv = {cm_error_mv(records[-1]):.4g}")
+    elif bench == "powerup_ramp":
+        if table is None:
+            raise MeasureError("the slow-ramp figures need the whole table")
+        start, settle = settle_after_ramp(records, table)
+        lines.append(f"ramp_end_us = {start * 1e6:.5g}")
+        lines.append(f"settle_after_ramp_us = {settle:.5g}")
+        lines.append(f"cm_error_mv = {cm_error_mv(records[-1]):.4g}")
     else:
         raise MeasureError(f"no figures are defined for bench {bench}")
     return lines
@@ -255,8 +284,9 @@ def main(arguments):
     bench = arguments[0]
     path = Path(arguments[1]) if len(arguments) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "samples.txt"
     try:
-        records = samples(read_table(path))
-        lines = report(bench, records)
+        table = read_table(path)
+        records = samples(table)
+        lines = report(bench, records, table)
     except (MeasureError, KeyError) as error:
         print(f"error: measure {bench}: {error}")
         return 1

@@ -285,6 +285,60 @@ class Powerup(unittest.TestCase):
             figures("powerup", table(lambda number: {"out_mv": outputs[number]}, 8))
 
 
+
+RAMP = 100e-6
+VDD = 3.3
+
+
+def ramp_table(outputs, ramp=RAMP):
+    columns = table(lambda number: {"out_mv": outputs[number]}, len(outputs))
+    columns["v(vdd)"] = np.minimum(columns["time"] / ramp, 1.0) * VDD
+    return columns
+
+
+def ramp_figures(columns):
+    with tempfile.TemporaryDirectory() as folder:
+        found_table = measure.read_table(write(columns, folder))
+        lines = measure.report("powerup_ramp", measure.samples(found_table), found_table)
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+
+
+class PowerupRamp(unittest.TestCase):
+    def test_settle_counted_from_the_ramp_end(self):
+        outputs = [900, 800, 700, 600, 500, 300, 200, 20, 10, 12, 11]
+        found = ramp_figures(ramp_table(outputs))
+        self.assertAlmostEqual(found["ramp_end_us"], 100.0, delta=0.1)
+        self.assertAlmostEqual(found["settle_after_ramp_us"], 7 * 20 + 19.5 - 100, delta=0.1)
+
+    def test_samples_inside_the_ramp_do_not_count(self):
+        found = ramp_figures(ramp_table([10, 11, 10, 12, 11, 10, 11, 10, 11]))
+        self.assertAlmostEqual(found["settle_after_ramp_us"], 19.5, delta=0.1)
+
+    def test_column_order_does_not_matter(self):
+        columns = ramp_table([900, 800, 700, 600, 500, 300, 200, 20, 10, 12, 11])
+        swapped = {"v(vdd)": columns.pop("v(vdd)"), **columns}
+        self.assertEqual(list(swapped)[0], "v(vdd)")
+        self.assertAlmostEqual(ramp_figures(swapped)["settle_after_ramp_us"], 59.5, delta=0.1)
+
+    def test_time_in_reverse_order(self):
+        columns = ramp_table([900, 800, 700, 600, 500, 300, 200, 20, 10, 12, 11])
+        with self.assertRaises(measure.MeasureError):
+            ramp_figures({name: values[::-1] for name, values in columns.items()})
+
+    def test_missing_supply_column(self):
+        columns = ramp_table([900, 800, 700, 600, 500, 300, 200, 20, 10, 12, 11])
+        del columns["v(vdd)"]
+        with self.assertRaises(measure.MeasureError):
+            ramp_figures(columns)
+
+    def test_run_ends_inside_the_ramp(self):
+        with self.assertRaises(measure.MeasureError):
+            ramp_figures(ramp_table([900, 800, 700, 600, 500, 300], ramp=200e-6))
+
+    def test_still_moving_after_the_ramp(self):
+        with self.assertRaises(measure.MeasureError):
+            ramp_figures(ramp_table([900, 800, 700, 600, 500, 400, 300, 200, 100]))
+
 class Inputs(unittest.TestCase):
     def test_missing_file(self):
         with self.assertRaises(measure.MeasureError):
