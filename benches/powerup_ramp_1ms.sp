@@ -5,10 +5,9 @@ lilcap slow powerup: supplies, bias and VEXC ramp from 0 in 1 ms, no DC-point fi
 .include lib/code_zero.spice
 
 .option reltol=1e-4
-* The default chgtol of 1e-14 C outweighs the charge of a latch node at a 1 V drive rail, so the step grew while
-* the latches resolved during the ramp and a Newton iteration ran off to NaN, which the retries of the stalled step
-* started from (timestep too small at 44 us at ss_cold, at 282 us with a 1 ms ramp at tt).
-.option chgtol=1e-16
+* chgtol at 1e-15 C: the default 1e-14 C is more than a shifter latch node holds on a 1 V drive rail, so the step
+* grew while the latches resolved during the ramp until a Newton iteration ended on NaN, which every retry started from
+.option chgtol=1e-15
 
 vrest rest 0 0
 vdc dc 0 0
