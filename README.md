@@ -87,7 +87,9 @@ make check
 One bench at one corner: `make sim BENCH=gain CORNER=ss_cold`. Every block bench at the four crossing corners,
 outside CI (about 45 minutes): `make crossings`. The model's long records (161-point linearity, the trim transfer
 over all 512 codes and the gain against dC at five corners) and the datasheet's plots of them, outside CI (about
-8 minutes): `make records`. The logic's bench alone: `make logic-bench`; its flow alone: `make flow`.
+8 minutes): `make records`. Start-up from a 1 ms supply ramp at tt, ss_cold and ff_hot, outside CI (20 to 25 CPU
+minutes a corner, 46 minutes with `make -j2 ramps`): `make ramps`, which writes build/ramps/results.txt. The logic's
+bench alone: `make logic-bench`; its flow alone: `make flow`.
 
 ## Tools
 
