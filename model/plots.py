@@ -54,12 +54,12 @@ def draw(folder, steps, records, figures, revision):
     corner = "tt" if "tt" in figures else sorted(figures)[0]
     values = figures[corner]
     names = ["phase1_switches", "phase1_amplifier", "phase1", "phase2", "phase3", "phase4", "sample"]
-    labels = ["1, switches", "1, amplifier", "phase 1", "phase 2", "phase 3", "phase 4", "sample"]
+    labels = ["phase 1,\nswitches", "phase 1,\namplifier", "phase 1", "phase 2", "phase 3", "phase 4", "sample"]
     heights = [values[f"noise_{name}_uv"] for name in names]
     figure, axes = plt.subplots(figsize=SIZE)
     axes.bar(labels, heights, color=["C7", "C7"] + ["C0"] * 4 + ["C3"])
     axes.set_ylabel("output noise (uV rms, differential)")
     axes.set_title(f"{corner}: {values['noise_400hz_uv']:.0f} uV in 400 Hz, DR {values['dynamic_range_db']:.1f} dB",
                    fontsize=9)
-    axes.tick_params(axis="x", labelsize=7)
+    axes.tick_params(axis="x", labelsize=6)
     save(figure, folder, "noise_terms.png", revision)
