@@ -133,6 +133,10 @@ Operating conditions
    * - Logic inputs
      - TRIM, CODE_IN and the release of RST_N change between PH1 rises, at least 5 ns from one (the timing
        constraint of the flow); they come from the hub's logic, which also makes the phases
+   * - Edge time of the logic inputs
+     - EDGE_LIMIT
+   * - Supply ramp
+     - VDD, VDDD, VEXC and IBIAS together from 0 in 10 us to 1 ms, with RST_N pulsed once VDDD is up
 
 Output range and device voltages
 --------------------------------
@@ -162,29 +166,29 @@ of the project, with the figure nearest its limit at each corner.
 The device_voltage row of the project is the one row not met. Its figure, 3.59 V at ff_hot, is the drain-source
 voltage of the amplifier's bottom current source while its folding node rises to VDD in the saturated first samples of
 a search. The kit rates drain-source voltage of a device that is off or saturated up to breakdown, and every gate
-oxide stays within 3.3 V (gate_voltage row). Three attempts are in the failure log.
+oxide stays within 3.3 V (gate_voltage row). The row is recorded as out of reach, with the records of its three
+attempts in doc/attempts, and it stays on the pending list with its best figure.
 
 Gain and the MIM corners
 ------------------------
 
 At typical MIM the gain is 16.15 to 16.17 mV/fF at every MOS, supply and temperature corner, about 1% above 16 mV/fF
 because the wiring of Cg's switched plate (about 41 fF a half to fixed nets in the extraction) carries its charge
-into Cf with Cg's. Cf is on chip and the sensor is not, so the gain follows 1/Cf over the MIM corners: 14.69 mV/fF at
-ss_cold (MIM 1.1x) and 17.95 mV/fF at ff_hot (0.9x) on transistors.
+into Cf with Cg's. Cf is on chip and the sensor is not, so the gain follows 1/Cf over the MIM corners: GAIN_SS mV/fF
+at ss_cold (MIM 1.1x) and GAIN_FF mV/fF at ff_hot (0.9x) on transistors.
 
-A real sensor moves that spread further. The fixed 1 pF section of each trim array cancels the sensor's own 1 pF of
-common-mode charge at typical MIM only. At 1.1x it removes 0.2 pC more than the sensor brings, so the summing nodes
-fall by 28 mV in phase 2 (``summing_shift_mv`` of the model bench's transistor run at ss_cold, extracted
-core, whole run at 3178f76) and the sensor sees an excitation step of 2.028 V. The
-testbench's sensor moves its change from EXC through a source and does not see the summing nodes, so the transistor
-figures above leave this out. The model with a capacitor for a sensor gives 14.90 mV/fF at ss_cold and 17.68 mV/fF
-at ff_hot, +1.4% and -1.5% beside the testbench's sensor, and the same gain within 0.01% at typical MIM (model
-records, ``make records``).
+The fixed 1 pF section of each trim array cancels the sensor's own 1 pF of common-mode charge at typical MIM only.
+At 1.1x it removes 0.2 pC more than the sensor brings, so the summing nodes fall by SHIFT_SS mV in phase 2
+(``summing_shift_mv`` of the model bench's transistor run at ss_cold) and the sensor sees an excitation step of
+about 2.03 V. The benches' sensor is two capacitors whose charge follows v(EXC) - v(INP) at every instant, as a MEMS
+die's does, so the transistor figures above hold this effect; the sensor bench checks that form against
+1 pF +- (rest/2 + dC) with the input moving. The model, with the same sensor, gives 14.90 mV/fF at ss_cold and
+17.68 mV/fF at ff_hot (model records, ``make records``).
 
 .. figure:: gain_vs_dc.png
 
-   Differential output against dC at rest 0 and code 0, model with a capacitor for a sensor, at five corners
-   (``make records``, revision bb2df8e).
+   Differential output against dC at rest 0 and code 0, model, at five corners (``make records``, revision
+   8392964).
 
 Linearity
 ---------
@@ -196,7 +200,7 @@ extracted core in the model bench, whole run at 3178f76).
 
 .. figure:: nonlinearity.png
 
-   Deviation from the least-squares line over 161 points, model, five corners (``make records``, revision bb2df8e).
+   Deviation from the least-squares line over 161 points, model, five corners (``make records``, revision 8392964).
 
 Offset before and after trim
 ----------------------------
@@ -211,7 +215,7 @@ bench, same run). The search truncates, so the residual lies between 0 and one s
 .. figure:: trim_transfer.png
 
    Rest difference that each code cancels, all 512 codes, model at five corners (``make records``, revision
-   bb2df8e). The steps are 0.80 to 0.92 LSB of 5 fF at ff_hot (MIM 0.9x) and 1.08 to 1.19 LSB at ss_cold (1.1x),
+   8392964). The steps are 0.80 to 0.92 LSB of 5 fF at ff_hot (MIM 0.9x) and 1.08 to 1.19 LSB at ss_cold (1.1x),
    monotonic at every corner, and the range covers +-1167 fF or more.
 
 Noise and dynamic range
@@ -223,12 +227,14 @@ each phase, .noise is run on the circuit held in that phase's configuration at i
 node at the end of the resets of phases 1 and 3, plate A of Cg at the end of phase 2, and the output in phase 4.
 Noise below 33 kHz is left out because the reset 5 us before each use subtracts it (the double-sampling filter passes
 less than unity gain there). The model carries each frozen quantity through the four phases in charge to the output.
-Each phase term holds the amplifier's noise and the switches' thermal noise, whose integral is the kT/C of the held
-node. The kT/C line is that part alone, worked out from the measured capacitances, and is not added again. Each
-sample's noise is taken as independent and white up to 25 kHz, so the noise in 400 Hz is the sample's times
-sqrt(400/25000). The resistors of the VCM divider make noise in .noise: the VCM node reads 40 uV against a kT/C of
-36 uV at tt. The figures of this section come from the model bench of the whole run at 3178f76, on the extracted
-core, and ``make records`` at bb2df8e gave the same.
+Each phase term holds the amplifier's noise and the switches' thermal noise. The phase-1 term, the largest, is split by
+its sources from the spectrum of every source in its .noise: the switches gated by a phase (S_in, S_rst, the trim
+arrays), the amplifier (the input pair, the folding sinks, the tail and the rest of the core) and the bias, which
+adds nothing. The kT/C line is the held nodes' kT/C alone, worked out from their measured capacitances; it is not
+a part of the phase-1 term and is not added again. Each sample's noise is taken as independent and white up to
+25 kHz, so the noise in 400 Hz is the sample's times sqrt(400/25000). The resistors of the VCM divider make noise in
+.noise: the VCM node reads 40 uV against a kT/C of 36 uV at tt. The figures of this section come from the model
+bench of the whole run at RUN, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -238,45 +244,74 @@ core, and ``make records`` at bb2df8e gave the same.
      - ss_cold
      - ff_hot
    * - Phase 1, summing-node charge at the end of the reset
-     - 1095
-     - 910
-     - 1298
+     - N1_TT
+     - N1_SS
+     - N1_FF
+   * - of it, the switches
+     - N1S_TT
+     - N1S_SS
+     - N1S_FF
+   * - of it, the amplifier
+     - N1A_TT
+     - N1A_SS
+     - N1A_FF
    * - Phase 2, plate A of Cg
-     - 649
-     - 525
-     - 774
+     - N2_TT
+     - N2_SS
+     - N2_FF
    * - Phase 3, summing-node charge at the end of the reset
-     - 94
-     - 79
-     - 108
+     - N3_TT
+     - N3_SS
+     - N3_FF
    * - Phase 4, output
-     - 233
-     - 195
-     - 265
-   * - kT/C alone (inside the terms above)
-     - 983
-     - 804
-     - 1168
+     - N4_TT
+     - N4_SS
+     - N4_FF
+   * - kT/C of the held nodes alone
+     - NK_TT
+     - NK_SS
+     - NK_FF
    * - One sample
-     - 1298
-     - 1071
-     - 1538
+     - NS_TT
+     - NS_SS
+     - NS_FF
    * - In 400 Hz
-     - 164
-     - 136
-     - 195
+     - NB_TT
+     - NB_SS
+     - NB_FF
    * - Dynamic range, +-1.28 V full-scale sine
-     - 74.8 dB
-     - 76.5 dB
-     - 73.4 dB
+     - DR_TT dB
+     - DR_SS dB
+     - DR_FF dB
 
-Referred to the input, 164 uV in 400 Hz at 16.16 mV/fF is 10 aF rms. The reset of phase 1 dominates: its kT/C on the
-6.7 pF of a summing node with its sensor is multiplied by (Cf + Cs)/Cf and by Cg/Cf on the way out. The 76 dB stretch
-row needs that reset sample subtracted, a mode this design does not have.
+Referred to the input, NB_TT uV in 400 Hz at 16.16 mV/fF is 10 aF rms. The reset of phase 1 dominates. Of its power,
+S_in carries about 38% (the kT/C of the pad side, which S_in's resistance leaves on the pad and the summing node when
+S_rst opens), S_rst 13% and the trim arrays 8%; the input pair carries 19% and the folding sinks 16%, nearly as much,
+since their gm is close to the pair's (model bench, tt). The 76 dB stretch row needs that reset sample subtracted, a
+mode this design does not have.
 
 .. figure:: noise_terms.png
 
-   Noise terms at tt, model bench (``make records``, revision bb2df8e).
+   Noise terms at tt, with the phase-1 term's parts, model bench (``make records``, revision 8392964).
+
+Stability
+---------
+
+The phase-4 loop is opened at the amplifier's inputs and its gain is taken by double injection, with Cf, Cg, the
+2 pF filter input, the comparator and the common-mode feedback in place, on the extracted core. It crosses 0 dB at
+UGF_TT MHz with PM_TT degrees of margin at tt (PM_SS at ss_cold, PM_FF at ff_hot). The margin is larger than a
+two-pole loop gives because S_cgi's on-resistance in series with Cg puts a zero in the feedback, at ZERO_RANGE, just
+above the crossover, which turns the phase back up before the output pole. Above the zero the loop gain stays a few
+dB below 0 dB up to about 50 MHz. The margin is cross-checked against the loop gain that the closed loop implies:
+a differential charge input into the summing nodes, once with the loop closed (H) and once with the amplifier dead
+(H0), gives T = (H - H0)/(Hi - H), whose margin agrees with the double injection's within XC_MAX degrees at the
+three corners (phase_margin_crosscheck row, at most 1 degree).
+
+.. figure:: loop_gain.png
+   :width: 600
+
+   Phase-4 loop gain, magnitude and phase, at tt, ss_cold and ff_hot, with each corner's crossover and the zero of
+   S_cgi with Cg (stability bench, extracted core, drawn by scripts/loop_plot.py from the whole run at RUN).
 
 Logic
 -----
@@ -291,10 +326,14 @@ with no violation and timed at the slow and the fast corner with a 5% derate on 
 Supply current and start-up
 ---------------------------
 
-The supply current at 3.3 V, tt, is 105.7 uA in normal operation (current bench, four samples, whole run at 3178f76,
-extracted core). From supplies, bias
-and VEXC ramping from 0 in 10 us, the output is within 32 mV of its final value and its common mode within 50 mV of
-VCM after 79.5 us at every corner (powerup bench, same run).
+The supply current at 3.3 V, tt, is IDD uA in normal operation (current bench, four samples, whole run at RUN,
+extracted core). VDD, VDDD, VEXC and IBIAS may ramp together from 0 in 10 us to 1 ms, with RST_N pulsed once VDDD
+is up. The output is within 32 mV of its final value and its common mode within 50 mV of VCM 79.5 us after the start
+of a 10 us ramp (powerup bench) and 59.5 us after the end of a 100 us ramp (powerup_ramp bench), at tt, ss_cold and
+ff_hot in the same run. After a 1 ms ramp it is settled at the first sample, 19.5 us after the end of the ramp, at
+the three corners (``make ramps``, doc/ramps.rst). While VDDD is below about 0.7 V the level shifters start against
+their inputs and load the drive rail, which sags by up to 0.8 V at ss_cold while VDD passes about 2 V; they right
+themselves as VDDD rises, below the operating range.
 
 Area
 ----

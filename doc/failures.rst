@@ -305,6 +305,26 @@ Testbench sensor blind to the summing nodes
    capacitor sensor alone (gain and model benches). The sensor bench checks the form against 1 pF +- (rest/2 + dC)
    with the input moving.
 
+Stall during slow supply ramps
+   With the supplies ramped in 100 us the whole-circuit run stopped with 'timestep too small' at 43.9 us at ss_cold
+   (VDD 1.32 V, drive rail 1.19 V; 43.8 us on the schematic), and with a 1 ms ramp at 281.9 us at tt (VDD 0.93 V).
+   Up to the stop every node moved under 0.8 V/us and nothing rang, ngspice's debug output showed the stalled
+   solution as NaN, and no step limit, integration method, gmin, itl4, cshunt or pivot setting, and no single block
+   made ideal, moved the stop, while any change of the step sequence did. The code and TRIM shifters were resolving
+   their latches there. Their latch nodes hold a few fC, less than the default chgtol of 1e-14 C from which the
+   truncation-error control scales, so the step doubled from 1.3 ns to 45 ns while they resolved until a Newton
+   iteration ended on NaN, and every shorter retry started from it. The slow-ramp benches run at chgtol 1e-15 C:
+   59.5 us after the end of a 100 us ramp and 19.5 us after a 1 ms ramp at tt, ss_cold and ff_hot. rshunt 1e10 also
+   ran, but moved the output common mode by 122 mV, so it was not used. The earlier note that the first circuit
+   passed the 100 us case was not reproduced: every commit tried stalls at the bench's 500 ns step limit.
+
+Level shifters against their inputs during a slow ramp
+   While VDDD is below about 0.7 V the shifters' inputs cannot pull either side down, so each latch resolves on the
+   rising drive rail by its own imbalance, most of them against their inputs, and draws about 1.7 uA while the input
+   stage fights it. With the rest of the rail's load this sags VDRV by 0.78 V at ss_cold (0.20 V at tt, 0.12 V at
+   ff_hot) with a 100 us ramp, near VDD = 2.0 V. Every shifter rights itself as VDDD rises and the rail recovers
+   before VDD reaches the operating range, so the circuit was left as it is; the datasheet states it.
+
 Phase-1 noise named as the reset's kT/C
    The model and the datasheet called the 983 uV of kT/C worked out from the held nodes' capacitances the reset's
    share of the phase-1 term, which left the amplifier under half of it. That figure is the held nodes' kT/C alone,
