@@ -9,11 +9,20 @@ cibias ibias 0 1p
 
 .include grid.spice
 
-* four phases at the logic level, 4.6 us high in each 5 us slot, PH1 high at the start
-vph1 ph1s 0 pulse({vddd} 0 {q(4.6u)} {q(2n)} {q(2n)} {q(15.396u)} {q(20u)})
-vph2 ph2s 0 pulse(0 {vddd} {q(5u)} {q(2n)} {q(2n)} {q(4.598u)} {q(20u)})
-vph3 ph3s 0 pulse(0 {vddd} {q(10u)} {q(2n)} {q(2n)} {q(4.598u)} {q(20u)})
-vph4 ph4s 0 pulse(0 {vddd} {q(15u)} {q(2n)} {q(2n)} {q(4.598u)} {q(20u)})
+* edge time of every logic input: phases, TRIM, RST_N and CODE_IN as the hub drives it
+.param edge=2n
+* ngspice doubles its step along a slow edge, since nothing bends until the input cells switch, and Newton then
+* fails on the first step past the switching level, which holds the whole flip of a kit buffer, its inverter and a
+* level shifter, and on every shorter retry. The tight truncation tolerance shortens the steps as the cells begin to
+* switch; 1 is the value that the bridges set otherwise.
+.options trtol={edge > 2n ? 0.01 : 1}
+
+* four phases at the logic level, 4.6 us high in each 5 us slot, PH1 high at the start; a rise starts with its
+* slot and a fall 4.6 us into it, but the rise of PH1 ends with the sample
+vph1 ph1s 0 pulse({vddd} 0 {q(4.6u)} {q(edge)} {q(edge)} {q(15.4u - 2*edge)} {q(20u)})
+vph2 ph2s 0 pulse(0 {vddd} {q(5u)} {q(edge)} {q(edge)} {q(4.6u - edge)} {q(20u)})
+vph3 ph3s 0 pulse(0 {vddd} {q(10u)} {q(edge)} {q(edge)} {q(4.6u - edge)} {q(20u)})
+vph4 ph4s 0 pulse(0 {vddd} {q(15u)} {q(edge)} {q(edge)} {q(4.6u - edge)} {q(20u)})
 rph1 ph1s ph1 1k
 rph2 ph2s ph2 1k
 rph3 ph3s ph3 1k
