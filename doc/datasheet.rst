@@ -131,12 +131,17 @@ Operating conditions
    * - Load
      - 2 pF per output, sampled in phase 4 and emptied in phase 2 (the next stage's filter); the comparator's input
    * - Logic inputs
-     - TRIM, CODE_IN and the release of RST_N change between PH1 rises, at least 5 ns from one (the timing
-       constraint of the flow); they come from the hub's logic, which also makes the phases
+     - TRIM, CODE_IN and the release of RST_N cross VDDD/2 between PH1 rises, at least 5 ns from PH1's crossing
+       (the timing constraint of the flow); they come from the hub's logic, which also makes the phases
    * - Edge time of the logic inputs
-     - EDGE_LIMIT
+     - at most 100 ns, 0 to 100% of VDDD, on PH1 to PH4, TRIM, RST_N and CODE_IN[8:0]
    * - Supply ramp
      - VDD, VDDD, VEXC and IBIAS together from 0 in 10 us to 1 ms, with RST_N pulsed once VDDD is up
+
+The edge limit is shown on transistors by the function_slow_edges row at tt and by single runs at the typical-MIM
+corners; the trim logic sees its inputs there through a threshold at VDDD/2. The flow times the logic with its
+inputs driven by a kit buffer, whose timing tables stop at 2.5 ns of input transition, so the logic's own timing
+with 100 ns edges rests on that threshold and was not analysed. Edges of 200 ns would make PH4's fall meet PH1's rise.
 
 Output range and device voltages
 --------------------------------

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, later by a second reading of the
 plan and the specification, then against the first whole circuit and its CI run (R12 to R24), and last
-against the model, the logic bench and the flow (R25 to R27). Each row below is a case that broke the plan, the fix that the design carries, and the
+against the model, the logic bench and the flow (R25 to R27), and against the built specification under a real
+sensor, slow supply ramps and slow logic edges, with a second reading of the core (R28 to R33). Each row below is a case that broke the plan, the fix that the design carries, and the
 bench, figure or row that covers it. Rows marked open are on the pending list.
 
 .. list-table::
@@ -209,10 +210,9 @@ bench, figure or row that covers it. Rows marked open are on the pending list.
        disagreed with the transistors by 1.4% and 1.5% at ss_cold and ff_hot until it carried the testbench's
        sensor.
      - minor
-     - The model carries both: the testbench's sensor for the agreement with the transistors, a capacitor for the
-       records and the datasheet. The gain rows at typical MIM are unaffected (the two agree within 0.01%).
-     - model bench prints ``gain_model_sensor_mv_per_ff`` beside ``gain_model_mv_per_ff``; tests/test_model.py (an
-       unmatched fixed section moves the gain with a capacitor sensor only); datasheet, gain and the MIM corners
+     - The model carried both sensors until R28 replaced the testbench's sensor; the gain rows at typical MIM were
+       unaffected (the two agreed within 0.01%).
+     - superseded by R28
    * - R26
      - The noise held by the phase-1 reset was first taken as v(sp) alone. S_in's thermal noise moves charge between
        the pad and the summing node, inside one held charge, so it counted about 4 times the frozen noise and gave
@@ -228,3 +228,50 @@ bench, figure or row that covers it. Rows marked open are on the pending list.
      - They come from the hub's logic, which also makes the phases; the datasheet asks that they change between PH1
        rises, at least 5 ns from one, and the flow times them to that. No synchroniser, which would add a sample.
      - flow bench (input constraints in flow/lilcap_trim.sdc); logic bench raises TRIM at ten points inside a sample
+   * - R28
+     - The benches' sensor moved its change from a source at v(exc) (rest/2 + dC)/100 fF, so the summing nodes'
+       common mode did not act on it, and the gain bench read 14.69 and 17.95 mV/fF at the MIM extremes where two
+       fixed capacitors read 14.90 and 17.67.
+     - serious
+     - The source holds the far plate of the 100 fF at v(inp) + (v(exc) - v(inp)) x/100 fF, so the sensor's charge
+       is (1 pF +- x) (v(exc) - v(in)) at every instant in every whole-circuit bench; the model has this sensor alone.
+     - the project's row sensor_charge (sensor bench, with EXC stepping and the input moving); gain_mim_corners and
+       model_gain_agreement at tt, ss_cold and ff_hot
+   * - R29
+     - With a 100 us supply ramp the run stopped with 'timestep too small' at 44 us at ss_cold, and with a 1 ms ramp
+       at 282 us at tt.
+     - serious
+     - A numerical stall, not a circuit fault: the step grew past the few fC of the shifters' latch nodes while they
+       resolved, below the default chgtol. The slow-ramp benches run at chgtol 1e-15 C. The datasheet allows ramps
+       of 10 us to 1 ms.
+     - the project's row powerup_slow_ramp (100 us, at tt, ss_cold and ff_hot); ``make ramps`` (1 ms, doc/ramps.rst)
+   * - R30
+     - With 20 and 50 ns logic edges the function bench stopped with 'timestep too small' inside a logic edge.
+     - serious
+     - A numerical stall, not a circuit fault: the step doubled along the edge until one step held the whole flip
+       of the input cells and the shifter. The benches set trtol 0.01 for edges slower than 2 ns; every logic input
+       takes 100 ns edges, which the datasheet states.
+     - the project's row function_slow_edges (100 ns on every logic input, tt); 20 to 150 ns at tt and 100 ns at
+       the typical-MIM corners in single runs (failure log)
+   * - R31
+     - The pending row of the core's phase margin started with 'tool:', but signoff does what its manual says of a
+       row of kind analog whose bench holds undrawn blocks.
+     - minor
+     - The reason says that the row is open until those blocks are drawn.
+     - signoff/pending, read against the verdict of the lilcap_core configuration
+   * - R32
+     - The stability bench's cross-check took the overshoot of a charge step that moved the output by 0.2 mV, under
+       ngspice's tolerance and equal to its drift, so it could not fail.
+     - serious
+     - The cross-check is the loop gain that the closed loop and the dead amplifier imply, against the double
+       injection's; the datasheet names the zero of S_cgi's on-resistance with Cg (6.8 to 9.8 MHz) that gives the
+       margin its phase lead.
+     - the project's row phase_margin_crosscheck (within 1 degree at tt, ss_cold and ff_hot); tests/test_loop_gain.py
+       (known loops, twice the loop in both orders); doc/loop_gain.png
+   * - R33
+     - The model and the datasheet named the held nodes' kT/C as the reset's share of the phase-1 noise term.
+     - minor
+     - The phase-1 .noise writes every source's spectrum and the model groups them into the switches, the amplifier
+       and the bias.
+     - model bench prints ``noise_phase1_switches_uv`` and ``noise_phase1_amplifier_uv``; tests/test_model.py
+       (a known split in both orders, sources that miss the total)

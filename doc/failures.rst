@@ -2,8 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while the circuit was built, with its cause and its fix. Figures come from the
-schematic, in the block bench or whole-circuit bench named, at tt unless another corner is given; those of the last
-two sections come from the extracted core with the other blocks on the schematic where they say so.
+schematic, in the block bench or whole-circuit bench named, at tt unless another corner is given; those of the
+sections on the core layout and the model come from the extracted core with the other blocks on the schematic where
+they say so, and the last section says its own.
 
 Amplifier, common-mode feedback and bias
 ----------------------------------------
@@ -221,9 +222,19 @@ Slew recovery with a loose trtol
    With trtol 7 and a 1 us step limit the trim bench stopped at 95.09 us as the folding node recovered from slewing,
    and one tie in the search flipped at 100 ns. trtol stays at 1.
 
-Edges of 20 ns
-   With 20 ns clock edges the whole circuit stops at 5.006 us, in the PH2 rise, even at a 10 ns step limit. The
-   benches keep 2 ns edges; the cause is not found.
+Edges of 20 ns and slower
+   With the logic inputs' edges at 20 to 100 ns every function run stopped with 'timestep too small' inside a logic
+   edge within its first 42 us (six edge times at tt), with the input still at 0.2 to 0.55 V and nothing switched;
+   with the logic replaced by fixed sources it still stopped. ngspice had doubled its step along the ramp, where no
+   charge bends until the kit buffer and inverter switch, so the failing step was the first to carry the input past
+   their switching level and held the whole flip of the input cells, the level shifter and what it drives, and every
+   shorter retry failed as well. The integration method, itl4, cshunt, chgtol, trtol 1000 and a 5 ns step limit did
+   not help; reltol 1e-4 and trtol 0.1 left failures at tt, and trtol 0.03 at ss_cold_mim_typ. The benches set trtol
+   0.01 for any edge slower than 2 ns, which shortens the steps as the cells begin to switch: the function bench then
+   passes at 20 to 150 ns at tt (0.81 fF) and at 100 ns at ss_cold_mim_typ (0.85 fF) and ff_hot_mim_typ (3.24 fF, as
+   with 2 ns edges), at about four times the CPU of a 2 ns run. The level shifter with its kit buffer and inverter
+   switches cleanly with 300 ns edges at tt, ss_cold and ff_hot (IN and INB never both past VDDD/2 for more than
+   1 ns, delay at most 8.1 ns at ss_cold), so the circuit was not changed.
 
 Core layout
 -----------
