@@ -8,7 +8,8 @@ vrest rest 0 0
 vdc dc 0 0
 vtrim trim 0 0
 * reset pulsed low, since a level that starts low gives the logic no edge
-vrstn rstns 0 pwl(0 {vddd} {q(0.5u)} {vddd} {q(0.5u + edge)} 0 {q(1.5u)} 0 {q(1.5u + edge)} {vddd})
+vrstn rstns 0 pwl(0 {vddd} {q(0.5u)} {vddd} {q(0.5u + edge/2)} {vddd/2} {q(0.5u + edge)} 0 {q(1.5u)} 0
++ {q(1.5u + edge/2)} {vddd/2} {q(1.5u + edge)} {vddd})
 rrstn rstns rst_n 1k
 
 .control

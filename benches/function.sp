@@ -9,10 +9,12 @@ lilcap function: trim at a rest difference of +300 fF, then 0, +80 and -80 fF
 * high; 11: TRIM low, 0 fF; 12: +80 fF; 13: -80 fF, each step set 0.2 us before its PH1 rise
 vrest rest 0 300
 vdc dc 0 pwl(0 0 {q(239.8u)} 0 {q(239.9u)} 80 {q(259.8u)} 80 {q(259.9u)} -80)
-vtrim trims 0 pwl(0 0 {q(19.8u)} 0 {q(19.8u + edge)} {vddd} {q(219.8u)} {vddd} {q(219.8u + edge)} 0)
+vtrim trims 0 pwl(0 0 {q(19.8u)} 0 {q(19.8u + edge/2)} {vddd/2} {q(19.8u + edge)} {vddd} {q(219.8u)} {vddd}
++ {q(219.8u + edge/2)} {vddd/2} {q(219.8u + edge)} 0)
 rtrim trims trim 1k
 * reset pulsed low, since a level that starts low gives the logic no edge
-vrstn rstns 0 pwl(0 {vddd} {q(0.5u)} {vddd} {q(0.5u + edge)} 0 {q(1.5u)} 0 {q(1.5u + edge)} {vddd})
+vrstn rstns 0 pwl(0 {vddd} {q(0.5u)} {vddd} {q(0.5u + edge/2)} {vddd/2} {q(0.5u + edge)} 0 {q(1.5u)} 0
++ {q(1.5u + edge/2)} {vddd/2} {q(1.5u + edge)} {vddd})
 rrstn rstns rst_n 1k
 
 .control

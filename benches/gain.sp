@@ -9,16 +9,17 @@ vrest rest 0 pwl(0 0 {q(59.8u)} 0 {q(59.9u)} 500)
 vdc dc 0 pwl(0 80 {q(39.8u)} 80 {q(39.9u)} -80 {q(59.8u)} -80 {q(59.9u)} 80 {q(79.8u)} 80 {q(79.9u)} -80)
 vtrim trim 0 0
 * reset pulsed low, since a level that starts low gives the logic no edge
-vrstn rstns 0 pwl(0 {vddd} {q(0.5u)} {vddd} {q(0.5u + edge)} 0 {q(1.5u)} 0 {q(1.5u + edge)} {vddd})
+vrstn rstns 0 pwl(0 {vddd} {q(0.5u)} {vddd} {q(0.5u + edge/2)} {vddd/2} {q(0.5u + edge)} 0 {q(1.5u)} 0
++ {q(1.5u + edge/2)} {vddd/2} {q(1.5u + edge)} {vddd})
 rrstn rstns rst_n 1k
 * code 100, sign 0 (INP array in antiphase): bits 2, 5 and 6
 vci0 code_in0 0 0
 vci1 code_in1 0 0
-vci2 code_in2 0 pwl(0 0 {q(59.8u)} 0 {q(59.8u + edge)} {vddd})
+vci2 code_in2 0 pwl(0 0 {q(59.8u)} 0 {q(59.8u + edge/2)} {vddd/2} {q(59.8u + edge)} {vddd})
 vci3 code_in3 0 0
 vci4 code_in4 0 0
-vci5 code_in5 0 pwl(0 0 {q(59.8u)} 0 {q(59.8u + edge)} {vddd})
-vci6 code_in6 0 pwl(0 0 {q(59.8u)} 0 {q(59.8u + edge)} {vddd})
+vci5 code_in5 0 pwl(0 0 {q(59.8u)} 0 {q(59.8u + edge/2)} {vddd/2} {q(59.8u + edge)} {vddd})
+vci6 code_in6 0 pwl(0 0 {q(59.8u)} 0 {q(59.8u + edge/2)} {vddd/2} {q(59.8u + edge)} {vddd})
 vci7 code_in7 0 0
 vci8 code_in8 0 0
 

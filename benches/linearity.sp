@@ -12,7 +12,8 @@ vdc dc 0 pwl(0 -80 {q(39.8u)} -80 {q(39.9u)} -60 {q(59.8u)} -60 {q(59.9u)} -40 {
 + {q(159.9u)} 60 {q(179.8u)} 60 {q(179.9u)} 80)
 vtrim trim 0 0
 * reset pulsed low, since a level that starts low gives the logic no edge
-vrstn rstns 0 pwl(0 {vddd} {q(0.5u)} {vddd} {q(0.5u + edge)} 0 {q(1.5u)} 0 {q(1.5u + edge)} {vddd})
+vrstn rstns 0 pwl(0 {vddd} {q(0.5u)} {vddd} {q(0.5u + edge/2)} {vddd/2} {q(0.5u + edge)} 0 {q(1.5u)} 0
++ {q(1.5u + edge/2)} {vddd/2} {q(1.5u + edge)} {vddd})
 rrstn rstns rst_n 1k
 
 .control

@@ -8,6 +8,6 @@ lilcap device stress: supplies ramp from 0, then a search starts at rest +500 fF
 
 vrest rest 0 500
 vdc dc 0 0
-vtrim trims 0 pwl(0 0 {q(19.8u)} 0 {q(19.8u + edge)} {vddd})
+vtrim trims 0 pwl(0 0 {q(19.8u)} 0 {q(19.8u + edge/2)} {vddd/2} {q(19.8u + edge)} {vddd})
 rtrim trims trim 1k
 .end

@@ -11,10 +11,12 @@ lilcap trim: offset at code 0, then a search by the logic at rest_ff, then the o
 * 12: TRIM low, the code from CODE_IN (11 and 12 give the offset after trim)
 vrest rest 0 {rest_ff}
 vdc dc 0 0
-vtrim trims 0 pwl(0 0 {q(39.8u)} 0 {q(39.8u + edge)} {vddd} {q(239.8u)} {vddd} {q(239.8u + edge)} 0)
+vtrim trims 0 pwl(0 0 {q(39.8u)} 0 {q(39.8u + edge/2)} {vddd/2} {q(39.8u + edge)} {vddd} {q(239.8u)} {vddd}
++ {q(239.8u + edge/2)} {vddd/2} {q(239.8u + edge)} 0)
 rtrim trims trim 1k
 * reset pulsed low, since a level that starts low gives the logic no edge
-vrstn rstns 0 pwl(0 {vddd} {q(0.5u)} {vddd} {q(0.5u + edge)} 0 {q(1.5u)} 0 {q(1.5u + edge)} {vddd})
+vrstn rstns 0 pwl(0 {vddd} {q(0.5u)} {vddd} {q(0.5u + edge/2)} {vddd/2} {q(0.5u + edge)} 0 {q(1.5u)} 0
++ {q(1.5u + edge/2)} {vddd/2} {q(1.5u + edge)} {vddd})
 rrstn rstns rst_n 1k
 
 .control

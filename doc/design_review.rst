@@ -249,8 +249,8 @@ bench, figure or row that covers it. Rows marked open are on the pending list.
      - With 20 and 50 ns logic edges the function bench stopped with 'timestep too small' inside a logic edge.
      - serious
      - A numerical stall, not a circuit fault: the step doubled along the edge until one step held the whole flip
-       of the input cells and the shifter. The benches set trtol 0.01 for edges slower than 2 ns; every logic input
-       takes 100 ns edges, which the datasheet states.
+       of the input cells and the shifter. Every logic edge of the benches has a breakpoint at VDDD/2; every logic
+       input takes 100 ns edges, which the datasheet states.
      - the project's row function_slow_edges (100 ns on every logic input, tt); 20 to 150 ns at tt and 100 ns at
        the typical-MIM corners in single runs (failure log)
    * - R31

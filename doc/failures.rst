@@ -229,10 +229,12 @@ Edges of 20 ns and slower
    charge bends until the kit buffer and inverter switch, so the failing step was the first to carry the input past
    their switching level and held the whole flip of the input cells, the level shifter and what it drives, and every
    shorter retry failed as well. The integration method, itl4, cshunt, chgtol, trtol 1000 and a 5 ns step limit did
-   not help; reltol 1e-4 and trtol 0.1 left failures at tt, and trtol 0.03 at ss_cold_mim_typ. The benches set trtol
-   0.01 for any edge slower than 2 ns, which shortens the steps as the cells begin to switch: the function bench then
-   passes at 20 to 150 ns at tt (0.81 fF) and at 100 ns at ss_cold_mim_typ (0.85 fF) and ff_hot_mim_typ (3.24 fF, as
-   with 2 ns edges), at about four times the CPU of a 2 ns run. The level shifter with its kit buffer and inverter
+   not help; reltol 1e-4 and trtol 0.1 left failures at tt, and trtol 0.03 at ss_cold_mim_typ. trtol 0.01 ran every
+   case, at about four times the CPU of a 2 ns run (780 CPU s at tt), which put the whole CI past its 30 minutes
+   (1896 s). Every logic edge of the benches now has a breakpoint at VDDD/2 instead (each phase is two half-swing
+   sources in series), so the step restarts small where the cells switch: the function bench passes at 20, 100 and
+   150 ns at tt (0.81 fF, about 200 CPU s, as with 2 ns edges) and at 100 ns at ss_cold_mim_typ (0.85 fF) and
+   ff_hot_mim_typ (3.24 fF, as with 2 ns edges). The level shifter with its kit buffer and inverter
    switches cleanly with 300 ns edges at tt, ss_cold and ff_hot (IN and INB never both past VDDD/2 for more than
    1 ns, delay at most 8.1 ns at ss_cold), so the circuit was not changed.
 

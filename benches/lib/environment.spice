@@ -11,18 +11,21 @@ cibias ibias 0 1p
 
 * edge time of every logic input: phases, TRIM, RST_N and CODE_IN as the hub drives it
 .param edge=2n
-* ngspice doubles its step along a slow edge, since nothing bends until the input cells switch, and Newton then
-* fails on the first step past the switching level, which holds the whole flip of a kit buffer, its inverter and a
-* level shifter, and on every shorter retry. The tight truncation tolerance shortens the steps as the cells begin to
-* switch; 1 is the value that the bridges set otherwise.
-.options trtol={edge > 2n ? 0.01 : 1}
 
 * four phases at the logic level, 4.6 us high in each 5 us slot, PH1 high at the start; a rise starts with its
 * slot and a fall 4.6 us into it, but the rise of PH1 ends with the sample
-vph1 ph1s 0 pulse({vddd} 0 {q(4.6u)} {q(edge)} {q(edge)} {q(15.4u - 2*edge)} {q(20u)})
-vph2 ph2s 0 pulse(0 {vddd} {q(5u)} {q(edge)} {q(edge)} {q(4.6u - edge)} {q(20u)})
-vph3 ph3s 0 pulse(0 {vddd} {q(10u)} {q(edge)} {q(edge)} {q(4.6u - edge)} {q(20u)})
-vph4 ph4s 0 pulse(0 {vddd} {q(15u)} {q(edge)} {q(edge)} {q(4.6u - edge)} {q(20u)})
+* Each phase is two half-swing sources in series, and every other logic edge has a point at VDDD/2, so that each edge
+* has a breakpoint there. Along a plain slow edge ngspice doubles its step, since nothing bends until the input cells
+* switch, and Newton then fails on the first step past the switching level, which holds the whole flip of a kit
+* buffer, its inverter and a level shifter, and on every shorter retry. After the breakpoint the step starts small.
+vph1 ph1s ph1h pulse({vddd/2} 0 {q(4.6u)} {q(edge/2)} {q(edge/2)} {q(15.4u - 1.5*edge)} {q(20u)})
+vph1h ph1h 0 pulse({vddd/2} 0 {q(4.6u + edge/2)} {q(edge/2)} {q(edge/2)} {q(15.4u - 1.5*edge)} {q(20u)})
+vph2 ph2s ph2h pulse(0 {vddd/2} {q(5u)} {q(edge/2)} {q(edge/2)} {q(4.6u - edge/2)} {q(20u)})
+vph2h ph2h 0 pulse(0 {vddd/2} {q(5u + edge/2)} {q(edge/2)} {q(edge/2)} {q(4.6u - edge/2)} {q(20u)})
+vph3 ph3s ph3h pulse(0 {vddd/2} {q(10u)} {q(edge/2)} {q(edge/2)} {q(4.6u - edge/2)} {q(20u)})
+vph3h ph3h 0 pulse(0 {vddd/2} {q(10u + edge/2)} {q(edge/2)} {q(edge/2)} {q(4.6u - edge/2)} {q(20u)})
+vph4 ph4s ph4h pulse(0 {vddd/2} {q(15u)} {q(edge/2)} {q(edge/2)} {q(4.6u - edge/2)} {q(20u)})
+vph4h ph4h 0 pulse(0 {vddd/2} {q(15u + edge/2)} {q(edge/2)} {q(edge/2)} {q(4.6u - edge/2)} {q(20u)})
 rph1 ph1s ph1 1k
 rph2 ph2s ph2 1k
 rph3 ph3s ph3 1k

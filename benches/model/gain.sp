@@ -7,7 +7,8 @@ lilcap model: gain on transistors, +-80 fF at rest 0 with code 0, for the model'
 vrest rest 0 0
 vdc dc 0 pwl(0 80 {q(39.8u)} 80 {q(39.9u)} -80)
 vtrim trim 0 0
-vrstn rstns 0 pwl(0 {vddd} {q(0.5u)} {vddd} {q(0.5u + edge)} 0 {q(1.5u)} 0 {q(1.5u + edge)} {vddd})
+vrstn rstns 0 pwl(0 {vddd} {q(0.5u)} {vddd} {q(0.5u + edge/2)} {vddd/2} {q(0.5u + edge)} 0 {q(1.5u)} 0
++ {q(1.5u + edge/2)} {vddd/2} {q(1.5u + edge)} {vddd})
 rrstn rstns rst_n 1k
 vci0 code_in0 0 0
 vci1 code_in1 0 0
