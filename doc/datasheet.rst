@@ -157,7 +157,7 @@ the clamped output, not the imbalance.
 Characteristics
 ---------------
 
-Every circuit figure comes from the last whole run of ``make check`` (.ci/run in a fresh clone of main, at 3178f76),
+Every circuit figure comes from the last whole run of ``make check`` (.ci/run in a fresh clone of main, at da68989),
 in the bench and at the corner named. The whole-circuit benches simulate the drawn core as extracted (capacitance
 only) with the other blocks on the schematic. The block benches use the schematic. The model's rows come from the
 model bench, which builds the model from block simulations at the corner and runs the whole circuit on transistors
@@ -179,11 +179,11 @@ Gain and the MIM corners
 
 At typical MIM the gain is 16.15 to 16.17 mV/fF at every MOS, supply and temperature corner, about 1% above 16 mV/fF
 because the wiring of Cg's switched plate (about 41 fF a half to fixed nets in the extraction) carries its charge
-into Cf with Cg's. Cf is on chip and the sensor is not, so the gain follows 1/Cf over the MIM corners: GAIN_SS mV/fF
-at ss_cold (MIM 1.1x) and GAIN_FF mV/fF at ff_hot (0.9x) on transistors.
+into Cf with Cg's. Cf is on chip and the sensor is not, so the gain follows 1/Cf over the MIM corners: 14.90 mV/fF
+at ss_cold (MIM 1.1x) and 17.67 mV/fF at ff_hot (0.9x) on transistors.
 
 The fixed 1 pF section of each trim array cancels the sensor's own 1 pF of common-mode charge at typical MIM only.
-At 1.1x it removes 0.2 pC more than the sensor brings, so the summing nodes fall by SHIFT_SS mV in phase 2
+At 1.1x it removes 0.2 pC more than the sensor brings, so the summing nodes fall by 28 mV in phase 2
 (``summing_shift_mv`` of the model bench's transistor run at ss_cold) and the sensor sees an excitation step of
 about 2.03 V. The benches' sensor is two capacitors whose charge follows v(EXC) - v(INP) at every instant, as a MEMS
 die's does, so the transistor figures above hold this effect; the sensor bench checks that form against
@@ -201,7 +201,7 @@ Linearity
 Over nine points the nonlinearity is at most 0.0016 %FSO on transistors (linearity bench). Over 161 points, 1 fF
 apart across +-80 fF, the model gives 0.0006 to 0.0021 %FSO at the five corners, largest at -80 fF at every corner.
 Over the range the amplifier's gain falls from 80.6 dB at zero output to 79.1 dB at +-1.28 V (tt, .dc sweep of the
-extracted core in the model bench, whole run at 3178f76).
+extracted core in the model bench, whole run at da68989).
 
 .. figure:: nonlinearity.png
 
@@ -210,12 +210,13 @@ extracted core in the model bench, whole run at 3178f76).
 Offset before and after trim
 ----------------------------
 
-Before trim, with code 0, the output reads -162.6, 0.002 and +162.6 fF at rests of -500, 0 and +500 fF (trim bench,
-tt, whole run at 3178f76, extracted core). At +-500 fF the outputs are clamped, so these figures are the clamps and not the imbalance, which is the rest
-difference itself (250 fF of dC). At rest 0 the circuit's own offset is -0.65 to +0.68 fF over the 8 mismatch
-samples of the gain bench (``offset_ff``, the mean of its +80 and -80 fF outputs, same run). After trim the residual is at most 2.52 fF at rests
-of -500, 0 and +500 fF at tt, ss_cold and ff_hot, and at most 2.71 fF over the mismatch samples at +-500 fF (trim
-bench, same run). The search truncates, so the residual lies between 0 and one step on the side of the rest.
+Before trim, with code 0, the output reads -162.6, 0.003 and +162.6 fF at rests of -500, 0 and +500 fF (trim bench,
+tt, whole run at da68989, extracted core). At +-500 fF the outputs are clamped, so these figures are the clamps and
+not the imbalance, which is the rest difference itself (250 fF of dC). At rest 0 the circuit's own offset is -0.65 to
++0.68 fF over the 8 mismatch samples of the gain bench (``offset_ff``, the mean of its +80 and -80 fF outputs, same
+run). After trim the residual is at most 2.49 fF at rests of -500, 0 and +500 fF at tt, ss_cold and ff_hot, and at
+most 2.68 fF over the mismatch samples at +-500 fF (trim bench, same run). The search truncates, so the residual lies
+between 0 and one step on the side of the rest.
 
 .. figure:: trim_transfer.png
 
@@ -239,7 +240,7 @@ adds nothing. The kT/C line is the held nodes' kT/C alone, worked out from their
 a part of the phase-1 term and is not added again. Each sample's noise is taken as independent and white up to
 25 kHz, so the noise in 400 Hz is the sample's times sqrt(400/25000). The resistors of the VCM divider make noise in
 .noise: the VCM node reads 40 uV against a kT/C of 36 uV at tt. The figures of this section come from the model
-bench of the whole run at RUN, on the extracted core.
+bench of the whole run at da68989, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -249,47 +250,47 @@ bench of the whole run at RUN, on the extracted core.
      - ss_cold
      - ff_hot
    * - Phase 1, summing-node charge at the end of the reset
-     - N1_TT
-     - N1_SS
-     - N1_FF
+     - 1078
+     - 897
+     - 1277
    * - of it, the switches
-     - N1S_TT
-     - N1S_SS
-     - N1S_FF
+     - 830
+     - 662
+     - 989
    * - of it, the amplifier
-     - N1A_TT
-     - N1A_SS
-     - N1A_FF
+     - 689
+     - 605
+     - 809
    * - Phase 2, plate A of Cg
-     - N2_TT
-     - N2_SS
-     - N2_FF
+     - 649
+     - 525
+     - 774
    * - Phase 3, summing-node charge at the end of the reset
-     - N3_TT
-     - N3_SS
-     - N3_FF
+     - 94
+     - 79
+     - 108
    * - Phase 4, output
-     - N4_TT
-     - N4_SS
-     - N4_FF
+     - 233
+     - 195
+     - 265
    * - kT/C of the held nodes alone
-     - NK_TT
-     - NK_SS
-     - NK_FF
+     - 976
+     - 798
+     - 1160
    * - One sample
-     - NS_TT
-     - NS_SS
-     - NS_FF
+     - 1283
+     - 1060
+     - 1521
    * - In 400 Hz
-     - NB_TT
-     - NB_SS
-     - NB_FF
+     - 162
+     - 134
+     - 192
    * - Dynamic range, +-1.28 V full-scale sine
-     - DR_TT dB
-     - DR_SS dB
-     - DR_FF dB
+     - 74.9 dB
+     - 76.6 dB
+     - 73.5 dB
 
-Referred to the input, NB_TT uV in 400 Hz at 16.16 mV/fF is 10 aF rms. The reset of phase 1 dominates. Of its power,
+Referred to the input, 162 uV in 400 Hz at 16.16 mV/fF is 10 aF rms. The reset of phase 1 dominates. Of its power,
 S_in carries about 38% (the kT/C of the pad side, which S_in's resistance leaves on the pad and the summing node when
 S_rst opens), S_rst 13% and the trim arrays 8%; the input pair carries 19% and the folding sinks 16%, nearly as much,
 since their gm is close to the pair's (model bench, tt). The 76 dB stretch row needs that reset sample subtracted, a
@@ -304,19 +305,19 @@ Stability
 
 The phase-4 loop is opened at the amplifier's inputs and its gain is taken by double injection, with Cf, Cg, the
 2 pF filter input, the comparator and the common-mode feedback in place, on the extracted core. It crosses 0 dB at
-UGF_TT MHz with PM_TT degrees of margin at tt (PM_SS at ss_cold, PM_FF at ff_hot). The margin is larger than a
-two-pole loop gives because S_cgi's on-resistance in series with Cg puts a zero in the feedback, at ZERO_RANGE, just
+3.93 MHz with 121.5 degrees of margin at tt (113.2 at ss_cold, 123.9 at ff_hot). The margin is larger than a
+two-pole loop gives because S_cgi's on-resistance in series with Cg puts a zero in the feedback, at 6.8 to 9.8 MHz (7.3 MHz at tt), just
 above the crossover, which turns the phase back up before the output pole. Above the zero the loop gain stays a few
 dB below 0 dB up to about 50 MHz. The margin is cross-checked against the loop gain that the closed loop implies:
 a differential charge input into the summing nodes, once with the loop closed (H) and once with the amplifier dead
-(H0), gives T = (H - H0)/(Hi - H), whose margin agrees with the double injection's within XC_MAX degrees at the
+(H0), gives T = (H - H0)/(Hi - H), whose margin agrees with the double injection's within 0.13 degrees at the
 three corners (phase_margin_crosscheck row, at most 1 degree).
 
 .. figure:: loop_gain.png
    :width: 600
 
    Phase-4 loop gain, magnitude and phase, at tt, ss_cold and ff_hot, with each corner's crossover and the zero of
-   S_cgi with Cg (stability bench, extracted core, drawn by scripts/loop_plot.py from the whole run at RUN).
+   S_cgi with Cg (stability bench, extracted core, drawn by scripts/loop_plot.py from the whole run at da68989).
 
 Logic
 -----
@@ -331,21 +332,21 @@ with no violation and timed at the slow and the fast corner with a 5% derate on 
 Supply current and start-up
 ---------------------------
 
-The supply current at 3.3 V, tt, is IDD uA in normal operation (current bench, four samples, whole run at RUN,
+The supply current at 3.3 V, tt, is 105.7 uA in normal operation (current bench, four samples, whole run at da68989,
 extracted core). VDD, VDDD, VEXC and IBIAS may ramp together from 0 in 10 us to 1 ms, with RST_N pulsed once VDDD
 is up. The output is within 32 mV of its final value and its common mode within 50 mV of VCM 79.5 us after the start
 of a 10 us ramp (powerup bench) and 59.5 us after the end of a 100 us ramp (powerup_ramp bench), at tt, ss_cold and
 ff_hot in the same run. After a 1 ms ramp it is settled at the first sample, 19.5 us after the end of the ramp, at
 the three corners (``make ramps``, doc/ramps.rst). While VDDD is below about 0.7 V the level shifters start against
-their inputs and load the drive rail, which sags by up to 0.8 V at ss_cold while VDD passes about 2 V; they right
-themselves as VDDD rises, below the operating range.
+their inputs and load the drive rail, which sags by up to 0.8 V at ss_cold while VDD passes about 2 V (single runs
+of the slow-ramp benches with the rail saved); they right themselves as VDDD rises, below the operating range.
 
 Area
 ----
 
 The drawn core (amplifier, common-mode feedback, the 40-unit Cf and Cg array with its dummy ring, and the eight
 switches that touch the summing nodes, the Cg plates and the outputs) measures 35,287 um2 in its bounding box
-(lilcap_core configuration, at 3178f76). The rest of the macro is not drawn. Its area is estimated at 0.11 mm2 (110,600 um2,
+(lilcap_core configuration, at da68989). The rest of the macro is not drawn. Its area is estimated at 0.11 mm2 (110,600 um2,
 scripts/area.py): the core as drawn, the logic as the flow placed it (9,866 um2 at 35% utilization, flow bench), the kit's
 cells by their size, each MIM capacitor by its area and a fifth more, and every MOS and resistor by its area times
 the ratio that the drawn core shows between its own area less its MIM and its devices (22). Of the estimate, 24,900 um2 are the MIM capacitors outside the core (most of them the drive rail's

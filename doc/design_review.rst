@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation, later by a second reading of the
-plan and the specification, then against the first whole circuit and its CI run (R12 to R24), and last
-against the model, the logic bench and the flow (R25 to R27), and against the built specification under a real
-sensor, slow supply ramps and slow logic edges, with a second reading of the core (R28 to R33). Each row below is a case that broke the plan, the fix that the design carries, and the
+plan and the specification, then against the first whole circuit and its CI run (R12 to R24), then
+against the model, the logic bench and the flow (R25 to R27), and last against the built specification under a real
+sensor, slow supply ramps and slow logic edges, with a second reading of the core (R28 to R33).
+Each row below is a case that broke the plan, the fix that the design carries, and the
 bench, figure or row that covers it. Rows marked open are on the pending list.
 
 .. list-table::
@@ -53,8 +54,8 @@ bench, figure or row that covers it. Rows marked open are on the pending list.
      - serious
      - Budget corrected; the model takes .noise in all four phase configurations; the stretch needs the phase-1
        reset sample subtracted, a later mode.
-     - model bench prints each phase's term and kT/C; dynamic_range row at tt (74.8 dB, model bench, revision
-       bb2df8e); the stretch row is missed as the review said (73.4 to 76.5 dB over the corners)
+     - model bench prints each phase's term and kT/C; dynamic_range row at tt (74.9 dB, model bench, whole run at
+       da68989); the stretch row is missed at tt as the review said (73.5 to 76.6 dB over the corners)
    * - R6
      - A model that takes capacitances from the netlist geometry is about 10% off the transistors at ss_cold and
        ff_hot, where MIM density is 1.1x and 0.9x.

@@ -27,44 +27,52 @@ and simulated as extracted.
 ## Results
 
 Each figure comes from the last whole run of `make check` (.ci/run in a fresh clone of main with an empty HOME, at
-commit 3178f76; the runs before it, at da5d64c and dc1d732, gave the same figures), every bench at every corner of
-its row. The whole-circuit benches simulate the extracted core (capacitance only) with the other blocks on the
-schematic; signoff's table still labels them "on the schematic", since those blocks are. The model's rows come from
-the model bench, which builds the model from block simulations at the corner and runs the whole circuit on
-transistors beside it. The datasheet, doc/datasheet.rst, gives every row at every corner (doc/rows.rst, generated
-from that run). Rows that are not met are on the pending list, signoff/pending.
+commit da68989), every bench at every corner of its row. The whole-circuit benches simulate the extracted core
+(capacitance only) with the other blocks on the schematic; signoff's table still labels them "on the schematic",
+since those blocks are. Their sensor is two capacitors whose charge follows v(EXC) - v(INP or INN) at every instant,
+so the summing nodes' common mode acts on it as on a MEMS die; with it the gain at the MIM extremes moved from 14.69
+and 17.95 to 14.90 and 17.67 mV/fF, the residual after trim at ss_cold and ff_hot from 0.17 and 2.31 to 0.90 and
+0.46 fF, and the function at ff_hot_mim_typ from 0.80 to 3.24 fF, where rest +300 fF now sits on the step between
+codes 59 and 60. The model's rows come from the model bench, which builds the model from block simulations at the
+corner and runs the whole circuit on transistors beside it. The datasheet, doc/datasheet.rst, gives every row at
+every corner (doc/rows.rst, generated from that run). Rows that are not met are on the pending list, signoff/pending.
 
 | Row of the specification | Limit | Figure | Bench |
 |---|---|---|---|
-| Gain, typical MIM | 15.52 to 16.48 mV/fF | 16.16 (tt), 16.17 (ss_cold_mim_typ), 16.15 (ff_hot_mim_typ), at rest 0 and at rest +500 fF with its code | gain |
-| Gain under mismatch, 8 samples | 15.52 to 16.48 mV/fF | 16.145 to 16.178 | gain, tt |
-| Gain at the MIM extremes, reported | none | 14.69 (ss_cold) to 17.95 (ff_hot); 14.90 to 17.68 with a capacitor for a sensor (model) | gain; model |
-| Nonlinearity, nine points over +-80 fF | at most 0.5 %FSO | 0.0008 (tt), 0.0015 (ss_cold), 0.0016 (ff_hot); 0.0021 at worst over 161 points (model records) | linearity |
-| Residual offset after trim, rest -500, 0, +500 fF | at most 10 fF | at most 2.52 (tt), 0.17 (ss_cold), 2.31 (ff_hot) | trim |
-| Residual offset under mismatch, 6 samples at +-500 fF | at most 10 fF | at most 2.71 | trim, tt |
-| Main function, trim at +300 fF, then 0, +-80 fF | at most 12.4 fF | 0.80 (tt), 0.87 (ss_cold_mim_typ), 0.80 (ff_hot_mim_typ) | function |
+| Gain, typical MIM | 15.52 to 16.48 mV/fF | 16.16 (tt), 16.16 (ss_cold_mim_typ), 16.15 (ff_hot_mim_typ), at rest 0 and at rest +500 fF with its code | gain |
+| Gain under mismatch, 8 samples | 15.52 to 16.48 mV/fF | 16.144 to 16.177 | gain, tt |
+| Gain at the MIM extremes, reported | none | 14.90 (ss_cold) to 17.67 (ff_hot); 14.90 to 17.68 in the model | gain; model |
+| Nonlinearity, nine points over +-80 fF | at most 0.5 %FSO | 0.0012 (tt), 0.0014 (ss_cold), 0.0016 (ff_hot); 0.0021 at worst over 161 points (model records) | linearity |
+| Residual offset after trim, rest -500, 0, +500 fF | at most 10 fF | at most 2.49 (tt), 0.90 (ss_cold), 0.46 (ff_hot) | trim |
+| Residual offset under mismatch, 6 samples at +-500 fF | at most 10 fF | at most 2.68 | trim, tt |
+| Main function, trim at +300 fF, then 0, +-80 fF | at most 12.4 fF | 0.81 (tt), 0.85 (ss_cold_mim_typ), 3.24 (ff_hot_mim_typ) | function |
 | Supply current at 3.3 V | at most 160 uA | 105.7 uA | current, tt |
 | Settling after power-up | at most 200 us | 79.5 us (tt, ss_cold, ff_hot) | powerup |
+| Settling after the end of a 100 us supply ramp (the project's row) | at most 200 us | 59.5 us (tt, ss_cold, ff_hot); 19.5 us after a 1 ms ramp (make ramps) | powerup_ramp |
+| Main function with 100 ns edges on every logic input (the project's row) | at most 12.4 fF | 0.81 (tt) | function |
 | OTA phase margin, phase 4, extracted core | at least 55 deg | 121.5 (tt), 113.2 (ss_cold), 123.9 (ff_hot) | stability; core_stability |
 | OTA phase margin, reset | at least 45 deg | 78.8 (tt), 79.0 (ss_cold), 78.4 (ff_hot) | stability |
 | Common-mode loop margin, phases 4 and 3 | at least 45 deg | 76.3 (tt), 75.7 (ss_cold), 76.8 (ff_hot) | stability |
 | Drive rail loop margin | at least 45 deg | 83.9 (tt), 81.3 (ss_cold), 85.9 (ff_hot) | stability |
-| Dynamic range in 400 Hz, an estimate from .noise per phase with kT/C | at least 70 dB (76 stretch) | 74.8 dB (tt); 164 uV rms differential in 400 Hz | model |
-| Model gain against the transistors | at most 1% | 0.002 (tt), 0.027 (ss_cold), 0.012 (ff_hot) % | model |
-| Logic bench around the model, failed and made checks | 0 failed, at least 1000 made | 0 failed of 232,903 | logic |
+| Phase-4 margin from the closed loop less the double injection's (the project's row) | -1 to 1 deg | 0.11 (tt), 0.07 (ss_cold), 0.13 (ff_hot) | stability |
+| Dynamic range in 400 Hz, an estimate from .noise per phase with kT/C | at least 70 dB (76 stretch) | 74.9 dB (tt); 162 uV rms differential in 400 Hz | model |
+| Model gain against the transistors | at most 1% | 0.011 (tt), 0.009 (ss_cold), 0.020 (ff_hot) % | model |
+| Logic bench around the model, failed and made checks | 0 failed, at least 1000 made | 0 failed of 232,332 | logic |
 | Reset test in Icarus, unknown output bits | 0 | 0 | logic |
 | Trim logic after routing, slow and fast corners, 5% derate | no violation, slacks at least 0 | 0 violations, setup 2.63 ns, hold 0.11 ns | flow |
 | Largest gate-oxide voltage of an hv MOS (the project's row) | at most 3.3 V | 2.96 (tt), 2.97 (ss_cold), 3.10 (ff_hot) | stress |
 | Largest junction forward bias once the supplies settle (the project's row) | at most 0.3 V | 0.20 (tt), 0.20 (ss_cold), 0.26 (ff_hot) | stress |
-| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of an hv MOS (the project's row) | at most 3.3 V | 3.59 V at ff_hot, pending | stress |
+| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of an hv MOS (the project's row) | at most 3.3 V | 3.59 V at ff_hot, pending, out of reach after three attempts (doc/attempts) | stress |
 | Couplings of each half, 2 C(S-OUT) + C(S-A) + C(A-OUT) (the project's row) | at most 6 fF | 4.01 (P), 3.82 (N) | couplings, extracted |
 | Core area, reported | none | 35,287 um2 (bounding box); the macro about 0.11 mm2, an estimate | lilcap_core; scripts/area.py |
 | Trim logic in ngspice, two searches | no failed check | 0 failed | cosim, tt |
+| Benches' sensor alone, capacitance from its charge against 1 pF +- (rest/2 + dC) (the project's row) | at most 0.1 % | 0.000 % | sensor, tt |
 | DRC, LVS and the planted faults | | 0 errors, match; the four faults caught (two circuit, one layout, one logic) | both configurations |
 
-The core's own phase-margin row (kind analog) is open with a 'tool:' reason on the pending list: signoff judges it
-only when every block in its bench is drawn, and the core's bias, drive rail, comparator and switch loads stay on the
-schematic. Its figure, the same bench as the stability row, is met at every corner.
+The core's own phase-margin row (kind analog) is open on the pending list until the other blocks of its bench are
+drawn: signoff judges it on extracted netlists only, and the core's bias, drive rail, comparator and switch loads stay
+on the schematic. Its figure, the same bench as the stability row, is met at every corner. The device-voltage row
+is recorded as out of reach with its three attempts and stays pending with its best figure.
 
 The table of every row at every corner is build/signoff/lilcap/spec/table.md after `make check`. The CPU seconds of
 every bench at every corner of that run are in doc/cpu_time.rst (generated by scripts/cpu_table.py).
@@ -73,10 +81,10 @@ every bench at every corner of that run are in doc/cpu_time.rst (generated by sc
 
 Two commands on a fresh machine with the tools below. The first runs the main job, the whole circuit at the typical
 corner: a trim by the logic at a rest difference of +300 fF, then 0, +80 and -80 fF, printed as a table (its bench,
-function at tt, took 205 CPU seconds in the last whole run). The second runs the tests: it builds everything,
-draws the core, runs `signoff run` on each configuration in signoff/, prints the pending list and runs the project's
-own tests; it is what CI runs. The last whole run took 1297 s on 8 cores, with 126 CPU minutes of simulation and
-137 CPU minutes in all (the two before it 1219 s and 1209 s); on a 2-core machine that is about 70 minutes, an
+function at tt, took 171 CPU seconds in the last whole run). The second runs the tests: it builds everything,
+draws the core, runs `signoff run` on each configuration in signoff/, prints the pending list, draws the model's
+records and the phase-4 loop plot from the run and runs the project's own tests; it is what CI runs. The last whole
+run took 1346 s on 8 cores, with 129 CPU minutes of simulation; on a 2-core machine that is about 75 minutes, an
 estimate from those CPU seconds, not a run.
 
 ```
@@ -88,8 +96,8 @@ One bench at one corner: `make sim BENCH=gain CORNER=ss_cold`. Every block bench
 outside CI (about 45 minutes): `make crossings`. The model's long records (161-point linearity, the trim transfer
 over all 512 codes and the gain against dC at five corners) and the datasheet's plots of them, outside CI (about
 8 minutes): `make records`. Start-up from a 1 ms supply ramp at tt, ss_cold and ff_hot, outside CI (20 to 25 CPU
-minutes a corner, 46 minutes with `make -j2 ramps`): `make ramps`, which writes build/ramps/results.txt. The logic's
-bench alone: `make logic-bench`; its flow alone: `make flow`.
+minutes a corner, 46 minutes with `make -j2 ramps`): `make ramps`, which writes build/ramps/results.txt; its last
+results are in doc/ramps.rst. The logic's bench alone: `make logic-bench`; its flow alone: `make flow`.
 
 ## Tools
 
@@ -112,11 +120,11 @@ provide and stops with a message for the rest.
 | model/ | the behavioural model: charge equations of the four phases, its parameters from block simulations at the corner, noise, the model bench, the comparator table of the logic bench, the records and their plots |
 | rtl/ | lilcap_trim (search and code mux) and its d_cosim wrapper |
 | flow/ | configuration, constraints and hooks of the kit's OpenROAD flow for lilcap_trim, and its timing script |
-| benches/ | whole-circuit benches; benches/blocks/ the block benches; benches/model/ the model's block runs; benches/logic/ the logic's bench and reset test; benches/lib/ shared sources and fixture |
-| scripts/ | measurements that the benches' post steps and command benches run, the logic bench and the flow, the main job, the CPU table, the datasheet's row table and the area estimate |
+| benches/ | whole-circuit benches; benches/blocks/ the block benches and the sensor's; benches/model/ the model's block runs; benches/logic/ the logic's bench and reset test; benches/lib/ shared sources, sensor, supply ramps and fixture |
+| scripts/ | measurements that the benches' post steps and command benches run, the deck helpers they share, the logic bench and the flow, the main job, the loop plot, the CPU table, the datasheet's row table and the area estimate |
 | signoff/ | the configurations (lilcap, and lilcap_core for the drawn core), the locked limits (unchanged copies) and the pending list |
 | crossings/ | the crossing corners, a configuration that CI does not run |
-| doc/ | datasheet and its generated row table, model records, design review, failure log, crossing corners, CPU time, plots |
+| doc/ | datasheet and its generated row table, model records, design review, failure log, records of the attempts at a missed row (doc/attempts), slow supply ramps, crossing corners, CPU time, plots |
 | tests/ | tests of the measurements and the model, planted faults, test inputs in tests/cases/ |
 
 The macro's own documents are doc/datasheet.rst, doc/design_review.rst, doc/failures.rst, doc/crossings.rst and
