@@ -33,7 +33,7 @@ resolved on a drive rail near 1.2 V; the failure log has the cause.
      - 19.5 us (1380 CPU s)
      - 19.5 us (1212 CPU s)
      - 19.5 us (1509 CPU s)
-     - ``make -j2 ramps`` at 3775ec9, 46 minutes, exit 0
+     - ``make -j2 ramps`` at 754bd0b, 46 minutes, exit 0
 
 After the 1 ms ramp the output is already settled at the first phase 4 that follows the ramp, so 19.5 us is the
 resolution of the measurement and not a settling time. Every figure here comes from the extracted core with the other
