@@ -1,4 +1,5 @@
 lilcap powerup: supplies, bias and VEXC ramp from 0 in 10 us, no DC-point fixture; 8 samples of 20 us
+.param ramp_time=10u
 .include lib/environment.spice
 .include lib/ramp.spice
 .include lib/code_zero.spice

@@ -1,7 +1,7 @@
 lilcap slow powerup: supplies, bias and VEXC ramp from 0 in 100 us, no DC-point fixture; settling counted from the end of the ramp
 .param ramp_time=100u
 .include lib/environment.spice
-.include lib/slow_ramp.spice
+.include lib/ramp.spice
 .include lib/code_zero.spice
 
 .option reltol=1e-4

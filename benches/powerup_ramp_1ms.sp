@@ -1,7 +1,7 @@
 lilcap slow powerup: supplies, bias and VEXC ramp from 0 in 1 ms, no DC-point fixture; settling counted from the end of the ramp
 .param ramp_time=1m
 .include lib/environment.spice
-.include lib/slow_ramp.spice
+.include lib/ramp.spice
 .include lib/code_zero.spice
 
 .option reltol=1e-4

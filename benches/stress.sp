@@ -2,6 +2,7 @@ lilcap device stress: supplies ramp from 0, then a search starts at rest +500 fF
 * stress: tran 10n 80u
 * junctions are judged once the supplies and the drive rail have settled
 * stress: settled 12u
+.param ramp_time=10u
 .include lib/environment.spice
 .include lib/ramp.spice
 .include lib/code_loop.spice
