@@ -40,7 +40,14 @@ def main():
         terms = noise.terms(circuit, held, kelvin)
         gates = {path: nodes[1] for path, _, nodes in devices(*parse(corner.netlist.read_text() + "\n" +
                                                                           (corner.folder / "noise.sp").read_text()))}
-        shares = noise.shares(noise.sources(*noise.spectra(corner.folder / "phase1_sources.txt")), gates)
+        frequencies, vectors = noise.spectra(corner.folder / "phase1_sources.txt")
+        powers = noise.sources(frequencies, vectors)
+        # the deck picks the plot by its number, so the table must show the phase-1 run's band and total
+        found = math.sqrt(sum(powers.values()))
+        if abs(frequencies[0] / noise.LOWEST - 1) > 0.01 or abs(found / held[1] - 1) > 0.02:
+            raise DeckError(f"phase1_sources.txt holds {found * 1e6:.4g} uV from {frequencies[0]:.4g} Hz, not the "
+                            f"phase-1 run's {held[1] * 1e6:.4g} uV from {noise.LOWEST:g} Hz")
+        shares = noise.shares(powers, gates)
         divider = need(noisy, "vcm_noise_uv", "noise")
         divider_ktc = math.sqrt(noise.BOLTZMANN * kelvin / (need(noisy, "vcm_capacitance_pf", "noise") * 1e-12)) * 1e6
         if not 0.5 < divider / divider_ktc < 2:

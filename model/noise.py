@@ -19,6 +19,7 @@ from model.charge import INDEX, capacitance, sample
 BOLTZMANN = 1.380649e-23
 SAMPLE_RATE = 50e3
 BAND = 400.0
+LOWEST = 33e3                    # lower end of the noise decks' integration, Hz
 FULL_SCALE = 1.28
 
 # the switch opening at the end of a phase, and the nodes that it leaves holding charge, one per half
