@@ -157,7 +157,7 @@ the clamped output, not the imbalance.
 Characteristics
 ---------------
 
-Every circuit figure comes from the last whole run of ``make check`` (.ci/run in a fresh clone of main, at da68989),
+Every circuit figure comes from the last whole run of ``make check`` (.ci/run in a fresh clone of main, at 5a554a7),
 in the bench and at the corner named. The whole-circuit benches simulate the drawn core as extracted (capacitance
 only) with the other blocks on the schematic. The block benches use the schematic. The model's rows come from the
 model bench, which builds the model from block simulations at the corner and runs the whole circuit on transistors
@@ -201,7 +201,7 @@ Linearity
 Over nine points the nonlinearity is at most 0.0016 %FSO on transistors (linearity bench). Over 161 points, 1 fF
 apart across +-80 fF, the model gives 0.0006 to 0.0021 %FSO at the five corners, largest at -80 fF at every corner.
 Over the range the amplifier's gain falls from 80.6 dB at zero output to 79.1 dB at +-1.28 V (tt, .dc sweep of the
-extracted core in the model bench, whole run at da68989).
+extracted core in the model bench, whole run at 5a554a7).
 
 .. figure:: nonlinearity.png
 
@@ -211,7 +211,7 @@ Offset before and after trim
 ----------------------------
 
 Before trim, with code 0, the output reads -162.6, 0.003 and +162.6 fF at rests of -500, 0 and +500 fF (trim bench,
-tt, whole run at da68989, extracted core). At +-500 fF the outputs are clamped, so these figures are the clamps and
+tt, whole run at 5a554a7, extracted core). At +-500 fF the outputs are clamped, so these figures are the clamps and
 not the imbalance, which is the rest difference itself (250 fF of dC). At rest 0 the circuit's own offset is -0.65 to
 +0.68 fF over the 8 mismatch samples of the gain bench (``offset_ff``, the mean of its +80 and -80 fF outputs, same
 run). After trim the residual is at most 2.49 fF at rests of -500, 0 and +500 fF at tt, ss_cold and ff_hot, and at
@@ -240,7 +240,7 @@ adds nothing. The kT/C line is the held nodes' kT/C alone, worked out from their
 a part of the phase-1 term and is not added again. Each sample's noise is taken as independent and white up to
 25 kHz, so the noise in 400 Hz is the sample's times sqrt(400/25000). The resistors of the VCM divider make noise in
 .noise: the VCM node reads 40 uV against a kT/C of 36 uV at tt. The figures of this section come from the model
-bench of the whole run at da68989, on the extracted core.
+bench of the whole run at 5a554a7, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -317,7 +317,7 @@ three corners (phase_margin_crosscheck row, at most 1 degree).
    :width: 600
 
    Phase-4 loop gain, magnitude and phase, at tt, ss_cold and ff_hot, with each corner's crossover and the zero of
-   S_cgi with Cg (stability bench, extracted core, drawn by scripts/loop_plot.py from the whole run at da68989).
+   S_cgi with Cg (stability bench, extracted core, drawn by scripts/loop_plot.py from the whole run at 5a554a7).
 
 Logic
 -----
@@ -332,7 +332,7 @@ with no violation and timed at the slow and the fast corner with a 5% derate on 
 Supply current and start-up
 ---------------------------
 
-The supply current at 3.3 V, tt, is 105.7 uA in normal operation (current bench, four samples, whole run at da68989,
+The supply current at 3.3 V, tt, is 105.7 uA in normal operation (current bench, four samples, whole run at 5a554a7,
 extracted core). VDD, VDDD, VEXC and IBIAS may ramp together from 0 in 10 us to 1 ms, with RST_N pulsed once VDDD
 is up. The output is within 32 mV of its final value and its common mode within 50 mV of VCM 79.5 us after the start
 of a 10 us ramp (powerup bench) and 59.5 us after the end of a 100 us ramp (powerup_ramp bench), at tt, ss_cold and
@@ -346,7 +346,7 @@ Area
 
 The drawn core (amplifier, common-mode feedback, the 40-unit Cf and Cg array with its dummy ring, and the eight
 switches that touch the summing nodes, the Cg plates and the outputs) measures 35,287 um2 in its bounding box
-(lilcap_core configuration, at da68989). The rest of the macro is not drawn. Its area is estimated at 0.11 mm2 (110,600 um2,
+(lilcap_core configuration, at 5a554a7). The rest of the macro is not drawn. Its area is estimated at 0.11 mm2 (110,600 um2,
 scripts/area.py): the core as drawn, the logic as the flow placed it (9,866 um2 at 35% utilization, flow bench), the kit's
 cells by their size, each MIM capacitor by its area and a fifth more, and every MOS and resistor by its area times
 the ratio that the drawn core shows between its own area less its MIM and its devices (22). Of the estimate, 24,900 um2 are the MIM capacitors outside the core (most of them the drive rail's

@@ -55,7 +55,7 @@ bench, figure or row that covers it. Rows marked open are on the pending list.
      - Budget corrected; the model takes .noise in all four phase configurations; the stretch needs the phase-1
        reset sample subtracted, a later mode.
      - model bench prints each phase's term and kT/C; dynamic_range row at tt (74.9 dB, model bench, whole run at
-       da68989); the stretch row is missed at tt as the review said (73.5 to 76.6 dB over the corners)
+       5a554a7); the stretch row is missed at tt as the review said (73.5 to 76.6 dB over the corners)
    * - R6
      - A model that takes capacitances from the netlist geometry is about 10% off the transistors at ss_cold and
        ff_hot, where MIM density is 1.1x and 0.9x.

@@ -23,12 +23,12 @@ resolved on a drive rail near 1.2 V; the failure log has the cause.
      - 79.5 us
      - 79.5 us
      - 79.5 us
-     - powerup bench, whole run at da68989
+     - powerup bench, whole run at 5a554a7
    * - 100 us, from the end of the ramp
      - 59.5 us
      - 59.5 us
      - 59.5 us
-     - powerup_ramp bench, whole run at da68989
+     - powerup_ramp bench, whole run at 5a554a7
    * - 1 ms, from the end of the ramp
      - 19.5 us (1380 CPU s)
      - 19.5 us (1212 CPU s)
