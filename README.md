@@ -28,8 +28,8 @@ and simulated as extracted.
 
 Each figure comes from the last whole run of `make check` (.ci/run in a fresh clone of main with an empty HOME, at
 commit 5a554a7; the run before it, at da68989, gave the same figures), every bench at every corner of its row.
-The whole-circuit benches simulate the extracted core (capacitance only) with the other blocks on the schematic; signoff's table still labels them "on the schematic",
-since those blocks are. Their sensor is two capacitors whose charge follows v(EXC) - v(INP or INN) at every instant,
+The whole-circuit benches simulate the extracted core (capacitance only) with the other blocks on the schematic;
+signoff's table still labels them "on the schematic", since those blocks are. Their sensor is two capacitors whose charge follows v(EXC) - v(INP or INN) at every instant,
 so the summing nodes' common mode acts on it as on a MEMS die; with it the gain at the MIM extremes moved from 14.69
 and 17.95 to 14.90 and 17.67 mV/fF, the residual after trim at ss_cold and ff_hot from 0.17 and 2.31 to 0.90 and
 0.46 fF, and the function at ff_hot_mim_typ from 0.80 to 3.24 fF, where rest +300 fF now sits on the step between
